@@ -1,0 +1,40 @@
+kauri-slicer supply current in power-down, pin toggling
+
+.param alpha_pct=4 f_mhz=6
+.param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
+.param tstart={t0+12*tper} tstop={t0+24*tper}
+
+.include $ROOT/cells/kauri_rx.sp
+.include $ROOT/build/kauri_pg_gates.sp
+.include $ROOT/benches/pattern.inc
+
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vss vss 0 0
+vwindow window_start 0 {tstart}
+vwindow_end window_stop 0 {tstop}
+
+rpin drive pin 1k
+cpin pin 0 1p
+
+* pd held high through a kit inverter
+vpdb pdb 0 0
+xpd pd pdb vdd_bench vss sg13g2_inv_1
+
+xrx pin pd dout dclk rdy vdd vss kauri_rx_gates
+cdout dout 0 20f
+cdclk dclk 0 20f
+crdy rdy 0 20f
+
+.tran 0.1n {tstop}
+
+.control
+save vdd#branch v(vdd) v(window_start) v(window_stop)
+run
+let from = v(window_start)[0]
+let to = v(window_stop)[0]
+meas tran idd_avg avg i(vdd) from=$&from to=$&to
+let idd_na = -idd_avg * 1e9
+echo "idd_na = $&idd_na"
+.endc
+.end

@@ -1,0 +1,39 @@
+kauri-slicer whole receiver decoding the 64-bit pattern
+
+.param alpha_pct=4 f_mhz=6
+.param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
+.param tstop={t0+92*tper}
+
+.include $ROOT/cells/kauri_rx.sp
+.include $ROOT/cells/kauri_pg_cosim.sp
+.include $ROOT/benches/pattern.inc
+
+vdd vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vss vss 0 0
+
+* pin through 1 kOhm into 1 pF
+rpin drive pin 1k
+cpin pin 0 1p
+
+* pd released at 100 ns through a kit inverter
+vpdb pdb 0 pwl(0 0 100n 0 102n {vdd})
+xpd pd pdb vdd_bench vss sg13g2_inv_1
+
+xrx pin pd dout dclk rdy vdd vss kauri_rx
+cdout dout 0 20f
+cdclk dclk 0 20f
+crdy rdy 0 20f
+
+.options method=gear reltol=1e-4
+.tran 0.1n {tstop}
+
+.control
+save v(drive) v(dclk) v(dout) v(rdy)
+run
+linearize v(drive) v(dclk) v(dout) v(rdy)
+set wr_singlescale
+set wr_vecnames
+wrdata rx.dat v(drive) v(dclk) v(dout) v(rdy)
+.endc
+.end
