@@ -25,7 +25,7 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
-.tran 0.1n {tstop}
+.tran 1n {tstop}
 
 .control
 save vdd#branch v(vdd) v(window_start) v(window_stop)

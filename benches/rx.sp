@@ -26,7 +26,7 @@ cdclk dclk 0 20f
 crdy rdy 0 20f
 
 .options method=gear reltol=1e-4
-.tran 0.1n {tstop}
+.tran 1n {tstop}
 
 .control
 save v(drive) v(dclk) v(dout) v(rdy)

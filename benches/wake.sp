@@ -39,7 +39,7 @@ cdout_c dout_c 0 20f
 cdclk_c dclk_c 0 20f
 crdy_c rdy_c 0 20f
 
-.tran 0.1n {tstop}
+.tran 1n {tstop}
 
 .control
 save v(pd) v(drive_p) v(dclk_p) v(dout_p) v(rdy_p) v(drive_c) v(dclk_c) v(dout_c) v(rdy_c)

@@ -19,6 +19,7 @@ module kauri_pg (
     logic sync;
     logic run;
     logic [1:0] g;
+    logic [1:0] g_next;
     logic load_a;
     logic load_b;
     logic armed;
@@ -36,17 +37,39 @@ module kauri_pg (
         end
 
     // gray state: s high at the trailing edge means a rising pin edge
-    // g is held at S0 until run is up, so the edge that raises run changes
-    // only run and no phase output can glitch
+    always_comb
+        if (!run)
+            g_next = 2'b00;
+        else if (s)
+            g_next = {g[0], g[0]};
+        else
+            g_next = {g[1], ~g[1]};
+
     always_ff @(negedge ck or posedge clear)
         if (clear)
             g <= 2'b00;
-        else if (!run)
-            g <= 2'b00;
-        else if (s)
-            g <= {g[0], g[0]};
         else
-            g <= {g[1], ~g[1]};
+            g <= g_next;
+
+    // phases come straight from flip-flops, so a rising and a falling pin
+    // edge reach the switches through the same clock-to-output delay.
+    // They stay low on the edge that raises run.
+    always_ff @(negedge ck or posedge clear)
+        if (clear) begin
+            int_a <= 1'b0;
+            int_b <= 1'b0;
+            smp_a <= 1'b0;
+            smp_b <= 1'b0;
+            dec_a <= 1'b0;
+            dec_b <= 1'b0;
+        end else begin
+            int_a <= run & ~g_next[1];
+            int_b <= run & g_next[1];
+            smp_a <= run & (g_next == 2'b00);
+            smp_b <= run & (g_next == 2'b11);
+            dec_a <= run & ~g_next[0];
+            dec_b <= run & g_next[0];
+        end
 
     // decided bits
     assign load_a = run & ~s & (g == 2'b00);
@@ -69,13 +92,5 @@ module kauri_pg (
                 rdy   <= armed;
             end
         end
-
-    // phases
-    assign int_a = run & ~g[1];
-    assign int_b = run & g[1];
-    assign smp_a = run & ~g[1] & ~g[0];
-    assign smp_b = run & g[1] & g[0];
-    assign dec_a = run & ~g[0];
-    assign dec_b = run & g[0];
 
 endmodule

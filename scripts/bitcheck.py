@@ -175,14 +175,15 @@ def show(table, vdd):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("rx", "wake", "show"):
-        sys.exit("usage: bitcheck.py rx|show|wake [TABLE ...] (default $SIGNOFF_DIR/BENCH*.dat)")
+    if len(argv) < 2 or argv[1] not in ("rx", "show", "wake", "powerup"):
+        sys.exit("usage: bitcheck.py rx|show|wake|powerup [TABLE ...] (default: in $SIGNOFF_DIR)")
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     paths = argv[2:]
     if not paths:
-        paths = ([os.path.join(folder, "rx.dat")] if mode in ("rx", "show") else
-                 [os.path.join(folder, f"wake_{name}.dat") for name in ("pattern", "complement")])
+        names = {"rx": ["rx"], "show": ["rx"], "powerup": ["powerup"],
+                 "wake": ["wake_pattern", "wake_complement"]}[mode]
+        paths = [os.path.join(folder, f"{name}.dat") for name in names]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         if mode in ("rx", "show"):

@@ -1,0 +1,42 @@
+kauri-slicer power-up with pd low, pattern running
+
+.param alpha_pct=4 f_mhz=6
+.param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
+.param ramp=5u tstop={t0+66*tper}
+
+.include $ROOT/cells/kauri_rx.sp
+.include $ROOT/build/kauri_pg_gates.sp
+.include $ROOT/benches/pattern.inc
+
+* supply ramp, and the pin swinging with the supply
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vss vss 0 0
+vnominal nominal 0 {vdd}
+bpin scaled 0 v = v(drive) * v(vdd) / {vdd}
+rpin scaled pin 1k
+cpin pin 0 1p
+
+* pd tied low, as in a chip that powers up awake
+xrx pin vss dout dclk rdy vdd vss kauri_rx_gates
+cdout dout 0 20f
+cdclk dclk 0 20f
+crdy rdy 0 20f
+
+.tran 1n {tstop}
+
+.control
+save v(vdd) v(nominal) v(drive) v(dclk) v(dout) v(rdy)
+run
+linearize v(vdd) v(nominal) v(drive) v(dclk) v(dout) v(rdy)
+* the supply below 90 % stands for pd, so the wake check times from there
+let supply = v(nominal)[0]
+let pd = supply * (v(vdd) lt 0.9 * supply)
+let drive = v(drive)
+let dclk = v(dclk)
+let dout = v(dout)
+let rdy = v(rdy)
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat pd drive dclk dout rdy
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by readers who had only the
+specification and the plan. Each finding below was shown by arithmetic on a
+concrete case. The table keeps the failing case, its severity, the fix that was
+made, and the run that covers it with what that run printed. Figures are from
+the schematic unless a row says otherwise.
+
+A second reading of the plan added cases P1 and P2 after the first circuits
+existed.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R1
+     - A latch released at R sees the preamp about one time constant late. With
+       13 to 18 ns that shifts the threshold by 3.9 % (typ) to 5.4 % (ss_cold),
+       so every zero decodes as a one.
+     - blocks decode
+     - The latch fires at F, after the preamp settled through the whole high
+       time. The preamp time constant is held to 15 ns or less at ss_cold.
+     - RESULT_R1
+   * - R2
+     - The decision was captured at the edge that also reset the latch. At
+       ff_hot the reset can win, so one polarity is captured wrong.
+     - blocks decode
+     - The latch is held reset from the previous F through compare, fires at F
+       and stays resolved until its next F. The output latch closes at the next
+       R. The capacitor reset starts from the latch's completion.
+     - RESULT_R2
+   * - R3
+     - The reference drove the source's gates (about 3.3 pF at ss_cold) with
+       0.86 uA, so start-up took about 3.3 us.
+     - blocks start-up and wake
+     - The reference hands out currents. The source and each slice make their
+       own gate voltages from a local diode.
+     - RESULT_R3
+   * - R4
+     - After a short power-down the NMOS gate of the loop decayed through one
+       device, a level-sensing start-up read "running", and the restart took
+       about 12 us at ss_cold.
+     - blocks wake
+     - pd clamps every loop node to its off rail. The start-up is kicked by pd
+       release and turned off by sensing the branch current.
+     - RESULT_R4
+   * - R5
+     - While the bias ramps, bits decode as zero and count as correct, so the
+       wake figure could start early. One release instant tests one pin level.
+     - blocks the meaning of the wake row
+     - The wake figure is the worst over releases with the pin low, high and
+       0.2 ns before an edge, with the pattern and its complement. rdy waits for
+       bgood, and any error after rdy fails the release.
+     - RESULT_R5
+   * - R6
+     - The phase generator read s in a race against ck, with setup shortest at
+       ff_hot. d_cosim orders events, so no bench would show the race.
+     - can block decode unseen
+     - The machine acts on ck's trailing edge. The ck pulse is sized at ff_hot.
+       The wake bench runs the gate-level phase generator at every corner.
+     - RESULT_R6
+   * - R7
+     - The slice latches were outside the power-down reset. A master left near
+       mid-rail draws tens of microamperes at ff_hot against 500 nA.
+     - blocks power-down current
+     - pd enters kauri_slice and clears both latches.
+     - RESULT_R7
+   * - R8
+     - The edge-asymmetry shift is Delta/T, not Delta/(2T), and the systematic
+       budget did not add up.
+     - threatens model agreement
+     - Delta/T is used with Delta of 0.25 ns or less, and the budget was
+       restated as 0.36 %. An edge bench measures Delta through the Schmitt
+       trigger, gate-level logic and drivers.
+     - RESULT_R8
+   * - R9
+     - Output 2's own node (about 20 fF) joined C2 from the dump voltage, an
+       error of 0.5 % at typ and -1 % at 12 MHz.
+     - costs margin, threatens model agreement
+     - Output 2 dumps into a fifth 1 pF unit that is reset while the pin is
+       high. The threshold bench integrates one full period before the measured
+       bit.
+     - RESULT_R9
+   * - R10
+     - At ss_hot_low with V_C2 at 0.63 V the input pair's tail had 70 mV where it
+       needs 120 mV.
+     - costs margin
+     - The pair's n-wells are tied to its source. The inputs run at gm/ID of 25
+       or more with a weak-inversion tail.
+     - RESULT_R10
+   * - R11
+     - At 12 MHz and ss_cold a zero leaves C2 at 0.11 V, under the planned
+       0.2 V input floor.
+     - minor, stretch row
+     - The comparator input range reaches down to 0.1 V.
+     - RESULT_R11
+   * - R12
+     - CI counted at about 41 minutes on 8 cores against an aim of 30.
+     - minor
+     - Short threshold searches from the operating point. The CI time is
+       measured and recorded.
+     - RESULT_R12
+   * - P1
+     - The supply ramps with pd already low. Without a reset while pd is low,
+       the phase generator and the rdy flags come up at random, and rdy can
+       rise as soon as bgood does.
+     - blocks the known state after power-up
+     - The phase generator is reset asynchronously while pd is high or bgood is
+       low, and only the release is synchronised to ck. The slices and the
+       source are cleared by pd and by the phase outputs that the reset holds
+       low.
+     - RESULT_P1
+   * - P2
+     - The noise bench held only the comparator and the source. Reference noise
+       is common to both outputs but reaches V_C2 - V_C1 through the
+       high-minus-low window, about 0.35 mV with the 45 kOhm resistor alone,
+       which with the budgeted 0.47 mV exceeds the 0.6 mV limit.
+     - threatens the noise row
+     - The noise bench contains kauri_ref and its mirrors, and the common part
+       of the source noise is weighted by the high-minus-low window.
+     - RESULT_P2
