@@ -70,6 +70,7 @@ setplot noise7
 let density = onoise_spectrum^2
 wrdata noise_difference.dat density
 
+echo "the decision noise is an estimate from stationary .noise spectra, not a periodic noise analysis"
 echo "period = $&period" > noise_parameters.txt
 echo "c2 = 1e-12" >> noise_parameters.txt
 echo "temperature = $&kelvin" >> noise_parameters.txt

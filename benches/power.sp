@@ -2,7 +2,7 @@ kauri-slicer supply power at 6 MHz with gate-level logic
 
 .param alpha_pct=4 f_mhz=6
 .param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
-.param tstart={t0+40*tper} tstop={t0+88*tper}
+.param tstart={t0+8*tper} tstop={t0+24*tper}
 
 .include $ROOT/cells/kauri_rx.sp
 .include $ROOT/build/kauri_pg_gates.sp
@@ -28,13 +28,21 @@ crdy rdy 0 20f
 .tran 1n {tstop}
 
 .control
-save vdd#branch v(vdd) v(window_start) v(window_stop)
+save vdd#branch v(vdd) v(rdy) v(window_start) v(window_stop)
 run
 let from = v(window_start)[0]
 let to = v(window_stop)[0]
 let supply = v(vdd)[0]
+let half = 0.5 * supply
 meas tran idd_avg avg i(vdd) from=$&from to=$&to
+meas tran rdy_min min v(rdy) from=$&from to=$&to
 let power_uw = -idd_avg * supply * 1e6
-echo "power_uw = $&power_uw"
+
+* power counts only from a receiver that is up for the whole window
+if rdy_min > half
+  echo "power_uw = $&power_uw"
+else
+  echo "power_uw withheld: rdy low in the window"
+end
 .endc
 .end

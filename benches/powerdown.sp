@@ -26,15 +26,52 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
-.tran 1n {tstop}
+* the receiver's operating point fails at ss_cold with pd high, so the run
+* starts with every node at 0 V and lets pd set the state
+.tran 1n {tstop} uic
 
 .control
+* slice latches, phase-generator flip-flops (outputs, master and slave nodes), schmitt and edge detector
+set nodes = ( xrx.xanalog.xslice_a.xa xrx.xanalog.xslice_a.xb xrx.xanalog.xslice_a.qi xrx.xanalog.xslice_a.qbar
++ xrx.xanalog.xslice_b.xa xrx.xanalog.xslice_b.xb xrx.xanalog.xslice_b.qi xrx.xanalog.xslice_b.qbar
++ xrx.xpg.armed xrx.xpg.sync xrx.xpg.run xrx.int_a xrx.int_b xrx.smp_a xrx.smp_b xrx.dec_a xrx.dec_b dout rdy
++ xrx.xanalog.xst.pdb xrx.xanalog.xst.x xrx.xanalog.xst.y xrx.xanalog.xst.sa xrx.xanalog.xst.d1
++ xrx.xanalog.xst.d2 xrx.xanalog.xst.d3 xrx.xanalog.xst.d4 xrx.xanalog.xst.yb xrx.xanalog.xst.d4b
++ xrx.xanalog.xst.z xrx.s xrx.ck )
+* x22 to x32 are the flip-flops of the present synthesis. Check them after every new one.
+foreach flop x22 x23 x24 x25 x26 x27 x28 x29 x30 x31 x32
+  foreach inner net2 net4 net5 net6
+    set nodes = ( $nodes xrx.xpg.{$flop}.{$inner} )
+  end
+end
+
 save vdd#branch v(vdd) v(window_start) v(window_stop)
+foreach node $nodes
+  save v($node)
+end
 run
+
 let from = v(window_start)[0]
 let to = v(window_stop)[0]
 meas tran idd_avg avg i(vdd) from=$&from to=$&to
-let idd_na = -idd_avg * 1e9
-echo "idd_na = $&idd_na"
+let idd = -idd_avg * 1e9
+
+* distance from the nearer rail at the end of the window
+let supply = v(vdd)[0]
+let last = length(time) - 1
+let worst = 0
+foreach node $nodes
+  let level = v($node)[last]
+  let distance = abs(level)
+  if abs(supply - level) < distance
+    let distance = abs(supply - level)
+  end
+  if distance > worst
+    let worst = distance
+  end
+end
+let latch_worst_mv = worst * 1000
+echo "latch_worst_mv = $&latch_worst_mv"
+echo "idd_na = $&idd"
 .endc
 .end

@@ -2,7 +2,7 @@ kauri-slicer power-up with pd low, pattern running
 
 .param alpha_pct=4 f_mhz=6
 .param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
-.param ramp=5u tstop={t0+66*tper}
+.param ramp=5u tstop={0.9*ramp+3.05u}
 
 .include $ROOT/cells/kauri_rx.sp
 .include $ROOT/build/kauri_pg_gates.sp
@@ -22,13 +22,14 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
-.tran 1n {tstop}
+* every node starts at 0 V with the supply
+.tran 1n {tstop} uic
 
 .control
 save v(vdd) v(nominal) v(drive) v(dclk) v(dout) v(rdy)
 run
 linearize v(vdd) v(nominal) v(drive) v(dclk) v(dout) v(rdy)
-* the supply below 90 % stands for pd, so the wake check times from there
+* the supply below 90 % stands for pd, so the check times from there
 let supply = v(nominal)[0]
 let pd = supply * (v(vdd) lt 0.9 * supply)
 let drive = v(drive)

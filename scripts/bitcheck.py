@@ -1,7 +1,8 @@
 """Bit errors and wake-up time of the whole receiver, from a wrdata table.
 
 The table holds time and the nodes drive (the pattern source ahead of the
-1 kOhm pin resistor), dclk, dout and rdy, and pd for the wake bench.
+1 kOhm pin resistor), dclk, dout and rdy. The wake and powerup tables add pd,
+and the wake tables the pin itself.
 """
 
 import os
@@ -14,6 +15,9 @@ import pattern  # noqa: E402
 
 LATENCY = 3          # bit n is sampled at the dclk rise that starts period n + 3
 MIN_RUN = 8          # correct bits needed after the wake point
+WAKE_LIMIT = 3e-6    # a case that has not woken must read above the wake row's limit
+MIN_SLEEP = 0.5e-6   # pd high at least this long before each release
+EDGE_WINDOW = 1e-9
 
 
 class TableError(ValueError):
@@ -63,20 +67,23 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def periods(table, vdd, whole=True):
+def periods(table, vdd, sent, whole=True):
     """Start time and measured bit of every period sent on the pin.
 
-    The pin carries the pattern once (whole) or, in the wake bench, the
-    pattern repeated and cut off at the end of the record.
+    The pin carries the stream sent once (whole) or, in the wake benches, cut
+    off at the end of the record.
     """
     rises = crossings(table["time"], table["drive"], vdd / 2, True)
     falls = crossings(table["time"], table["drive"], vdd / 2, False)
-    sent = pattern.periods()
+    if not whole and len(rises) and not np.any(falls > rises[-1]):
+        rises = rises[:-1]
     if whole and len(rises) != len(sent):
         raise TableError(f"{len(rises)} periods on the pin, the pattern has {len(sent)}")
     if len(rises) < LATENCY + MIN_RUN:
         raise TableError(f"only {len(rises)} periods on the pin")
-    sent = (sent * (len(rises) // len(sent) + 1))[:len(rises)]
+    if len(rises) > len(sent):
+        raise TableError(f"{len(rises)} periods on the pin, more than the {len(sent)} sent")
+    sent = sent[:len(rises)]
     period = np.median(np.diff(rises))
     bits = []
     for start in rises:
@@ -90,12 +97,12 @@ def periods(table, vdd, whole=True):
     return rises, np.array(bits), period
 
 
-def decisions(table, vdd, first, count, whole=True):
+def decisions(table, vdd, sent, first, count, whole=True):
     """Decoded value of periods first .. first + count - 1 and their sampling times.
 
     A bit whose dclk rise is missing decodes as -1.
     """
-    starts, sent, period = periods(table, vdd, whole)
+    starts, sent, period = periods(table, vdd, sent, whole)
     clock = crossings(table["time"], table["dclk"], vdd / 2, True)
     result = []
     for index in range(first, first + count):
@@ -114,59 +121,124 @@ def decisions(table, vdd, first, count, whole=True):
 
 def errors(table, vdd):
     window = pattern.pattern_slice()
-    return sum(1 for _, sent, got, _ in decisions(table, vdd, window.start, window.stop - window.start)
+    return sum(1 for _, sent, got, _ in decisions(table, vdd, pattern.periods(), window.start,
+                                                    window.stop - window.start)
                if got != sent)
 
 
-def wake(table, vdd):
+def sampled(table, vdd, sent, begin, end):
+    """Decisions on every bit sampled between begin and end."""
+    starts, _, _ = periods(table, vdd, sent, whole=False)
+    slots = [index for index in range(len(starts) - LATENCY)
+             if begin < starts[index + LATENCY] < end - 1e-9]
+    if not slots:
+        raise TableError("no bit is sampled after a release")
+    return decisions(table, vdd, sent, slots[0], len(slots), whole=False)
+
+
+def ready_from(table, vdd, begin, end):
+    """First moment in begin .. end at which rdy is high, or None."""
+    time = table["time"]
+    if np.interp(begin, time, table["rdy"]) > vdd / 2:
+        return begin
+    rises = crossings(time, table["rdy"], vdd / 2, True)
+    rises = rises[(rises > begin) & (rises < end)]
+    return rises[0] if len(rises) else None
+
+
+def judge(bits, ready, release, end):
+    """Wake time of one case and its bits wrong after rdy.
+
+    The wake point is the first bit of the final run of correct bits sampled
+    after the release. A case whose rdy never rises, that has a wrong bit after
+    rdy, or whose final run is shorter than MIN_RUN has not woken: it counts as
+    its whole length.
+    """
+    wrong_late = 0
+    if ready is not None:
+        wrong_late = sum(1 for _, sent, got, moment in bits if moment > ready and got != sent)
+    after = [bit for bit in bits if bit[3] > release]
+    run = 0
+    for _, sent, got, _ in reversed(after):
+        if got != sent:
+            break
+        run += 1
+    if ready is None or wrong_late or run < MIN_RUN:
+        return end - release, wrong_late
+    return after[len(after) - run][3] - release, wrong_late
+
+
+def wake(table, vdd, sent=None):
     """Worst time from pd release to the first bit of the final run of correct bits.
 
-    Each pd release opens a segment that ends at the next pd rise or the end of the
-    record. A segment whose rdy never rises, that ends with fewer than MIN_RUN correct
-    bits, or that has a wrong bit after rdy rose, has not woken: it counts as its whole
-    length. Returns the worst time, each segment's time and the bits wrong after rdy.
+    Each pd release opens a case that ends at the next pd rise or the end of
+    the record. Returns the worst time, each case's time and the bits wrong
+    after rdy.
     """
+    sent = pattern.wake_periods() if sent is None else sent
     time = table["time"]
     releases = crossings(time, table["pd"], vdd / 2, False)
     asserts = crossings(time, table["pd"], vdd / 2, True)
     if len(releases) == 0:
         raise TableError("pd is never released")
-    starts, _, _ = periods(table, vdd, whole=False)
-    ready = crossings(time, table["rdy"], vdd / 2, True)
     times = []
     late_errors = 0
     for release in releases:
+        earlier = asserts[asserts < release]
+        asleep = release - (earlier[-1] if len(earlier) else time[0])
+        if asleep < MIN_SLEEP:
+            raise TableError(f"pd high for only {asleep * 1e6:.3f} us before a release")
         later = asserts[asserts > release]
         end = later[0] if len(later) else time[-1]
-        slots = [index for index in range(len(starts) - LATENCY)
-                 if release < starts[index + LATENCY] < end - 1e-9]
-        if not slots:
-            raise TableError("no bit is sampled after a release")
-        bits = decisions(table, vdd, slots[0], len(slots), whole=False)
-        ready_after = ready[(ready > release) & (ready < end)]
-        moment_ready = ready_after[0] if len(ready_after) else None
-        wrong_late = 0
-        if moment_ready is not None:
-            wrong_late = sum(1 for _, sent, got, moment in bits
-                             if moment > moment_ready and got != sent)
+        if end - release <= WAKE_LIMIT:
+            raise TableError(f"a case lasts only {(end - release) * 1e6:.3f} us after its release")
+        bits = sampled(table, vdd, sent, release, end)
+        value, wrong_late = judge(bits, ready_from(table, vdd, release, end), release, end)
+        times.append(value)
         late_errors += wrong_late
-        run = 0
-        for _, sent, got, _ in reversed(bits):
-            if got != sent:
-                break
-            run += 1
-        if moment_ready is None or wrong_late or run < MIN_RUN:
-            times.append(end - release)
-        else:
-            times.append(bits[len(bits) - run][3] - release)
     return max(times), times, late_errors
+
+
+def release_kinds(table, vdd):
+    """Pin state at each pd release: low, high, or edge (a pin edge close after it)."""
+    time = table["time"]
+    edges = np.concatenate([crossings(time, table["pin"], vdd / 2, True),
+                            crossings(time, table["pin"], vdd / 2, False)])
+    kinds = []
+    for release in crossings(time, table["pd"], vdd / 2, False):
+        if np.any((edges > release - EDGE_WINDOW / 2) & (edges < release + EDGE_WINDOW)):
+            kinds.append("edge")
+        elif np.interp(release, time, table["pin"]) > vdd / 2:
+            kinds.append("high")
+        else:
+            kinds.append("low")
+    return kinds
+
+
+def powerup(table, vdd, sent=None):
+    """Time from the supply reaching 90 % to the first bit of the final run of correct bits.
+
+    The pd column stands for the supply below 90 %. Bits wrong after rdy count
+    from the first rdy, which can come before the 90 % point.
+    """
+    sent = pattern.periods() if sent is None else sent
+    time = table["time"]
+    releases = crossings(time, table["pd"], vdd / 2, False)
+    if len(releases) != 1 or np.any(crossings(time, table["pd"], vdd / 2, True) > releases[0]):
+        raise TableError("the supply does not pass 90 % exactly once")
+    release, end = releases[0], time[-1]
+    if end - release <= WAKE_LIMIT:
+        raise TableError(f"the record lasts only {(end - release) * 1e6:.3f} us after the supply reaches 90 %")
+    bits = sampled(table, vdd, sent, time[0], end)
+    return judge(bits, ready_from(table, vdd, time[0], end), release, end)
 
 
 def show(table, vdd):
     window = pattern.pattern_slice()
     lines = ["bit  sent  decoded"]
     wrong = 0
-    for index, sent, got, _ in decisions(table, vdd, window.start, window.stop - window.start):
+    for index, sent, got, _ in decisions(table, vdd, pattern.periods(), window.start,
+                                         window.stop - window.start):
         mark = "" if got == sent else "  error"
         wrong += got != sent
         lines.append(f"{index - window.start:3d}  {sent:4d}  {'-' if got < 0 else got:>7}{mark}")
@@ -190,10 +262,20 @@ def main(argv):
             table = read_table(paths[0], ["time", "drive", "dclk", "dout"])
             print(show(table, vdd) if mode == "show" else f"errors = {errors(table, vdd)}")
             return
+        if mode == "powerup":
+            table = read_table(paths[0], ["time", "drive", "dclk", "dout", "rdy", "pd"])
+            value, late = powerup(table, vdd)
+            print(f"errors_after_rdy = {late}")
+            print(f"powerup_us = {value * 1e6:.4f}")
+            return
         every = []
         late = 0
         for path in paths:
-            table = read_table(path, ["time", "drive", "dclk", "dout", "rdy", "pd"])
+            table = read_table(path, ["time", "drive", "pin", "dclk", "dout", "rdy", "pd"])
+            kinds = release_kinds(table, vdd)
+            if not {"low", "high", "edge"} <= set(kinds):
+                raise TableError(f"{path}: releases with the pin {', '.join(kinds)}; "
+                                 "low, high and edge are needed")
             _, times, wrong = wake(table, vdd)
             every += times
             late += wrong

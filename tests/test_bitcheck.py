@@ -118,21 +118,33 @@ def test_stimulus_that_is_not_the_pattern_fails():
         bitcheck.errors(receiver(sent), VDD)
 
 
+SLEEP = 0.6e-6
+
+
 def with_releases(releases, good_from, ready_at):
-    """Receiver that decodes wrong until good_from[i] after release i, rdy at ready_at[i]."""
-    sent = pattern.periods()
-    table = receiver(sent)
+    """Receiver on the wake stream that decodes wrong until good_from[i] after release i.
+
+    rdy rises at ready_at[i] after release i, and pd rises SLEEP before the next release.
+    """
+    table = receiver(pattern.wake_periods())
     time = table["time"]
+    table["pin"] = table["drive"]
     table["pd"] = np.full_like(time, VDD)
     table["rdy"] = np.zeros_like(time)
-    ends = list(releases[1:]) + [time[-1]]
+    ends = list(releases[1:]) + [time[-1] + SLEEP]
     for release, good, ready, end in zip(releases, good_from, ready_at, ends):
-        segment = (time > release) & (time < end - 200e-9)
+        segment = (time > release) & (time < end - SLEEP)
         table["pd"][segment] = 0
         table["rdy"][segment & (time > release + ready)] = VDD
         wrong = segment & (time < release + good)
         table["dout"][wrong] = VDD - table["dout"][wrong]
     return table
+
+
+def case_end(table, release):
+    rises = bitcheck.crossings(table["time"], table["pd"], VDD / 2, True)
+    later = rises[rises > release]
+    return later[0] if len(later) else table["time"][-1]
 
 
 def test_wake_time_is_first_bit_of_final_correct_run():
@@ -143,13 +155,14 @@ def test_wake_time_is_first_bit_of_final_correct_run():
 
 
 def test_wake_takes_the_worst_release_in_either_order():
-    first, second = START + 2.3 * PERIOD, START + 45.7 * PERIOD
-    slow, fast = 3.0e-6, 1.5e-6
-    worst_a, times_a, _ = bitcheck.wake(with_releases([first, second], [slow, fast], [3.2e-6, 1.7e-6]), VDD)
-    worst_b, times_b, _ = bitcheck.wake(with_releases([first, second], [fast, slow], [1.7e-6, 3.2e-6]), VDD)
+    first, second = START + 2.3 * PERIOD, START + 30.7 * PERIOD
+    slow, fast = 2.5e-6, 1.2e-6
+    worst_a, times_a, _ = bitcheck.wake(with_releases([first, second], [slow, fast], [2.7e-6, 1.4e-6]), VDD)
+    worst_b, times_b, _ = bitcheck.wake(with_releases([first, second], [fast, slow], [1.4e-6, 2.7e-6]), VDD)
     assert times_a[0] > times_a[1] and times_b[0] < times_b[1]
-    assert worst_a == pytest.approx(worst_b, abs=1.2 * PERIOD)
     assert slow < worst_a < slow + 1.2 * PERIOD
+    assert slow < worst_b < slow + 1.2 * PERIOD
+    assert fast < min(times_a) < fast + 1.2 * PERIOD
 
 
 def test_error_after_rdy_fails_the_release():
@@ -157,14 +170,15 @@ def test_error_after_rdy_fails_the_release():
     table = with_releases([release], [2.5e-6], [1.0e-6])
     worst, _, late = bitcheck.wake(table, VDD)
     assert late > 0
-    assert worst == pytest.approx(table["time"][-1] - 200e-9 - release, abs=2 * STEP)
+    assert worst == pytest.approx(case_end(table, release) - release, abs=2 * STEP)
+    assert worst > bitcheck.WAKE_LIMIT
 
 
 def test_no_rdy_fails_the_release():
     release = START + 2.3 * PERIOD
     table = with_releases([release], [1.0e-6], [1.0])
     worst, _, _ = bitcheck.wake(table, VDD)
-    assert worst == pytest.approx(table["time"][-1] - 200e-9 - release, abs=2 * STEP)
+    assert worst == pytest.approx(case_end(table, release) - release, abs=2 * STEP)
 
 
 def test_stuck_output_does_not_wake():
@@ -173,7 +187,111 @@ def test_stuck_output_does_not_wake():
     table["dout"][:] = 0
     worst, _, late = bitcheck.wake(table, VDD)
     assert late > 0
-    assert worst == pytest.approx(table["time"][-1] - 200e-9 - release, abs=2 * STEP)
+    assert worst == pytest.approx(case_end(table, release) - release, abs=2 * STEP)
+
+
+def test_case_too_short_to_judge_the_limit_fails():
+    first, second = START + 2.3 * PERIOD, START + 2.3 * PERIOD + 3.4e-6
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.wake(with_releases([first, second], [1.0e-6, 1.0e-6], [1.2e-6, 1.2e-6]), VDD)
+
+
+def test_short_power_down_fails():
+    table = with_releases([START + 2.3 * PERIOD], [1.0e-6], [1.2e-6])
+    table["pd"][table["time"] < START + 2.3 * PERIOD - 0.3e-6] = 0
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.wake(table, VDD)
+
+
+def test_release_kinds():
+    edge = START + 20 * PERIOD - 0.2e-9
+    releases = [START + 2.3 * PERIOD, edge, START + 40.75 * PERIOD]
+    table = with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3)
+    assert bitcheck.release_kinds(table, VDD) == ["high", "edge", "low"]
+    releases = [START + 2.75 * PERIOD, START + 22.3 * PERIOD, edge + 22 * PERIOD]
+    table = with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3)
+    assert bitcheck.release_kinds(table, VDD) == ["low", "high", "edge"]
+
+
+def test_wake_command_prints_the_worst_of_both_tables(tmp_path, monkeypatch, capsys):
+    releases = [START + 2.3 * PERIOD, START + 24 * PERIOD - 0.2e-9, START + 45.75 * PERIOD]
+    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
+    write(tmp_path / "wake_pattern.dat", with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
+    write(tmp_path / "wake_complement.dat", with_releases(releases, [1.0e-6, 1.4e-6, 1.0e-6],
+                                                          [1.2e-6, 1.5e-6, 1.2e-6]), names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bitcheck.main(["bitcheck.py", "wake"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(figures) == 8
+    assert figures["errors_after_rdy"] == "0"
+    assert 1.4 < float(figures["wake_us"]) < 1.4 + 1.2 * PERIOD * 1e6
+    assert float(figures["wake_release5_us"]) == float(figures["wake_us"])
+    assert float(figures["wake_release2_us"]) < 1.0 + 1.2 * PERIOD * 1e6
+
+
+def test_wake_command_needs_every_release_kind(tmp_path, monkeypatch):
+    releases = [START + 2.3 * PERIOD, START + 24.3 * PERIOD, START + 45.75 * PERIOD]
+    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
+    for name in ("wake_pattern.dat", "wake_complement.dat"):
+        write(tmp_path / name, with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        bitcheck.main(["bitcheck.py", "wake"])
+
+
+def test_wake_command_fails_on_a_missing_table(tmp_path, monkeypatch):
+    releases = [START + 2.3 * PERIOD, START + 24 * PERIOD - 0.2e-9, START + 45.75 * PERIOD]
+    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
+    write(tmp_path / "wake_pattern.dat", with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        bitcheck.main(["bitcheck.py", "wake"])
+
+
+def powering_up(good_from, ready_at, full=4.5e-6):
+    """Receiver on the rx stream whose supply reaches 90 % at full."""
+    table = receiver(pattern.periods()[:50])
+    time = table["time"]
+    table["pd"] = VDD * (time < full)
+    table["rdy"] = VDD * (time > ready_at)
+    wrong = time < good_from
+    table["dout"][wrong] = VDD - table["dout"][wrong]
+    return table
+
+
+def test_powerup_time_is_first_bit_of_final_correct_run():
+    value, late = bitcheck.powerup(powering_up(5.5e-6, 5.7e-6), VDD)
+    assert late == 0
+    assert 1.0e-6 < value < 1.0e-6 + 1.2 * PERIOD
+
+
+def test_powerup_ready_before_ninety_percent():
+    value, late = bitcheck.powerup(powering_up(3.0e-6, 3.5e-6), VDD)
+    assert late == 0
+    assert 0 < value < 1.2 * PERIOD
+
+
+def test_powerup_error_after_early_rdy_fails():
+    table = powering_up(4.0e-6, 3.0e-6)
+    value, late = bitcheck.powerup(table, VDD)
+    assert late > 0
+    assert value == pytest.approx(table["time"][-1] - 4.5e-6, abs=2 * STEP)
+
+
+def test_powerup_without_rdy_fails():
+    table = powering_up(5.0e-6, 1.0)
+    value, late = bitcheck.powerup(table, VDD)
+    assert value == pytest.approx(table["time"][-1] - 4.5e-6, abs=2 * STEP)
+
+
+def test_powerup_record_too_short_or_supply_dipping_fails():
+    table = powering_up(5.0e-6, 5.2e-6)
+    keep = table["time"] < 7.0e-6
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.powerup({name: value[keep] for name, value in table.items()}, VDD)
+    table["pd"][(table["time"] > 5.0e-6) & (table["time"] < 5.1e-6)] = VDD
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.powerup(table, VDD)
 
 
 def test_show_lists_every_pattern_bit_and_marks_errors():
@@ -184,3 +302,18 @@ def test_show_lists_every_pattern_bit_and_marks_errors():
     assert text.count("\n") == 65
     assert text.count("error") == 2
     assert text.endswith("1 errors in 64 bits")
+
+
+def test_record_cut_inside_a_period_still_judges():
+    release = START + 2.3 * PERIOD
+    table = with_releases([release], [1.0e-6], [1.2e-6])
+    keep = table["time"] < START + 40.2 * PERIOD
+    worst, _, late = bitcheck.wake({name: value[keep] for name, value in table.items()}, VDD)
+    assert late == 0
+    assert 1.0e-6 < worst < 1.0e-6 + 1.2 * PERIOD
+
+
+def test_more_periods_than_sent_fails():
+    table = with_releases([START + 2.3 * PERIOD], [1.0e-6], [1.2e-6])
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.wake(table, VDD, sent=pattern.wake_periods()[:40])

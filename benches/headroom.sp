@@ -1,0 +1,76 @@
+kauri-slicer comparator tail headroom with both inputs at the top of the range
+
+.param vin_top=0.65 vin_mid=0.40
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vc1 c1 0 {vin_mid}
+vc2 c2 0 {vin_mid}
+vtop top 0 {vin_top}
+btemp kelvin 0 v=temper+273.15
+
+* compare phase, latch held reset
+vint int_n 0 {vdd}
+vdec dec_n 0 {vdd}
+vpd pd_n 0 {vdd}
+xint int int_n vdd vss sg13g2_inv_1
+xdec dec dec_n vdd vss sg13g2_inv_1
+xpd pd pd_n vdd vss sg13g2_inv_1
+
+* reference, unused outputs on diode loads
+xref pd ib_src ib_cmp_a ib_cmp_b bgood vdd vss kauri_ref
+xld_src ib_src ib_src vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
+
+.control
+set ok = 1
+
+* inputs in the middle of the range
+op
+let vin_top = v(top)
+let id_mid = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+set id_mid = "$&id_mid"
+
+* inputs at the top of the range
+alter vc1 dc = $&vin_top
+alter vc2 dc = $&vin_top
+op
+let id_top = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+let vsd = v(vdd) - v(xslice.tail)
+let vdsat = abs(@n.xslice.xt1.nsg13_lv_pmos[vdss])
+let four_ut = 4*1.380649e-23*v(kelvin)/1.602177e-19
+
+* the margin is taken against the larger of the model's vdss and 4 U_T
+let vdsat_used = vdsat
+if four_ut > vdsat
+  let vdsat_used = four_ut
+end
+
+* a solution with the latch released or the reference off is rejected
+if abs(v(xslice.xa) - v(vdd)) > 0.05
+  set ok = 0
+end
+if $id_mid < 0.5e-6
+  set ok = 0
+end
+
+if $ok > 0
+  let tail_current_ua = id_top*1e6
+  let tail_vsd_mv = vsd*1000
+  let tail_vdsat_mv = vdsat*1000
+  let tail_four_ut_mv = four_ut*1000
+  let tail_margin_mv = (vsd - vdsat_used)*1000
+  let tail_current_error_pct = (id_top/$id_mid - 1)*100
+  echo "tail_current_ua = $&tail_current_ua"
+  echo "tail_vsd_mv = $&tail_vsd_mv"
+  echo "tail_vdsat_mv = $&tail_vdsat_mv"
+  echo "tail_four_ut_mv = $&tail_four_ut_mv"
+  echo "tail_margin_mv = $&tail_margin_mv"
+  echo "tail_current_error_pct = $&tail_current_error_pct"
+else
+  echo "headroom: invalid operating point, the latch is released or the reference is off"
+end
+.endc
+.end
