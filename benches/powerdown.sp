@@ -28,18 +28,22 @@ crdy rdy 0 20f
 
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
+* a whole-receiver run needs no tighter tolerance than its 4 % margin
+.options reltol=1e-3
 .tran 1n {tstop} uic
 
 .control
 * slice latches, phase-generator flip-flops (outputs, master and slave nodes), schmitt and edge detector
 set nodes = ( xrx.xanalog.xslice_a.xa xrx.xanalog.xslice_a.xb xrx.xanalog.xslice_a.qi xrx.xanalog.xslice_a.qbar
 + xrx.xanalog.xslice_b.xa xrx.xanalog.xslice_b.xb xrx.xanalog.xslice_b.qi xrx.xanalog.xslice_b.qbar
-+ xrx.xpg.armed xrx.xpg.sync xrx.xpg.run xrx.int_a xrx.int_b xrx.smp_a xrx.smp_b xrx.dec_a xrx.dec_b dout rdy
++ xrx.int_a xrx.int_b xrx.smp_a xrx.smp_b xrx.dec_a xrx.dec_b dout rdy
 + xrx.xanalog.xst.pdb xrx.xanalog.xst.x xrx.xanalog.xst.y xrx.xanalog.xst.sa xrx.xanalog.xst.d1
 + xrx.xanalog.xst.d2 xrx.xanalog.xst.d3 xrx.xanalog.xst.d4 xrx.xanalog.xst.yb xrx.xanalog.xst.d4b
 + xrx.xanalog.xst.z xrx.s xrx.ck )
-* x22 to x32 are the flip-flops of the present synthesis. Check them after every new one.
-foreach flop x22 x23 x24 x25 x26 x27 x28 x29 x30 x31 x32
+* the generated list names the flip-flops and their outputs in the present synthesis
+source $ROOT/build/kauri_pg_state.ctl
+set nodes = ( $nodes $pg_nets )
+foreach flop $pg_flops
   foreach inner net2 net4 net5 net6
     set nodes = ( $nodes xrx.xpg.{$flop}.{$inner} )
   end

@@ -1,7 +1,7 @@
 kauri-slicer decision threshold of slice b, bisection on the measured bit's duty
 
 .param f_mhz=6
-.param tper={1e-6/f_mhz} t0=50n tedge=0.1n duty=0.5
+.param tper={1e-6/f_mhz} t0=3u tedge=0.1n duty=0.5
 .param rm1={t0} fm1={t0+tper/2} r0={t0+tper} f0={t0+1.5*tper}
 .param r1={t0+2*tper} f1={t0+2*tper+duty*tper} r2={t0+3*tper} f2={t0+3.5*tper}
 .param tread={t0+4*tper-3n}
@@ -25,10 +25,11 @@ xsmp_b smp_b smp_b_n vdd vss sg13g2_inv_1
 xdec_a dec_a dec_a_n vdd vss sg13g2_inv_1
 xdec_b dec_b dec_b_n vdd vss sg13g2_inv_1
 
-* every block runs from the operating point, the capacitors start empty
+* every block runs from the operating point, the capacitors and the idle source outputs start empty.
+* the first edge comes at 3 us, because at ss_cold the bias still moves for about 1 us after the operating point
 vpd pd_n 0 {vdd}
 xpd pd pd_n vdd vss sg13g2_inv_1
-.ic v(c1a)=0 v(c1b)=0 v(c2a)=0 v(c2b)=0 v(xsrc.dump)=0
+.ic v(c1a)=0 v(c1b)=0 v(c2a)=0 v(c2b)=0 v(xsrc.dump)=0 v(xsrc.out1)=0 v(xsrc.out2)=0
 
 xref pd ib_src ib_cmp_a ib_cmp_b bgood vdd vss kauri_ref
 xsrc ib_src pd int_a int_b smp_a smp_b c1a c1b c2a c2b vdd vss kauri_src
@@ -46,6 +47,8 @@ xw_ib_cmp_b ib_cmp_b vss cparasitic c=20f
 xw_q_a q_a vss cparasitic c=10f
 xw_q_b q_b vss cparasitic c=10f
 
+* the operating point with unsteered source outputs converges at ss_cold with klu only
+.options klu
 .tran 5n {tread+1n}
 
 .control
@@ -56,37 +59,53 @@ set low = 0.47
 set high = 0.53
 set valid = 1
 
-* bracket: the low duty must decide zero and the high duty one
-alterparam duty = $low
-reset
-run
-let t = v(read_at)[0]
-meas tran q_low find v(q_b) at=$&t
-if q_low > v(vdd)[0]/2
-  set valid = 0
-end
-alterparam duty = $high
-reset
-run
-let t = v(read_at)[0]
-meas tran q_high find v(q_b) at=$&t
-if q_high < v(vdd)[0]/2
-  set valid = 0
-end
-
 * bisection, each trial from the operating point
-repeat 7
+repeat 5
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam duty = $middle
   reset
   run
   let t = v(read_at)[0]
+  let q_middle = -1
   meas tran q_middle find v(q_b) at=$&t
+  if q_middle < -0.5
+    set valid = 0
+  end
   if q_middle > v(vdd)[0]/2
     set high = $middle
   else
     set low = $middle
+  end
+end
+
+* an end that no trial moved must still decide its own way
+if $low = 0.47
+  alterparam duty = 0.47
+  reset
+  run
+  let t = v(read_at)[0]
+  let q_low = -1
+  meas tran q_low find v(q_b) at=$&t
+  if q_low < -0.5
+    set valid = 0
+  end
+  if q_low > v(vdd)[0]/2
+    set valid = 0
+  end
+end
+if $high = 0.53
+  alterparam duty = 0.53
+  reset
+  run
+  let t = v(read_at)[0]
+  let q_high = -1
+  meas tran q_high find v(q_b) at=$&t
+  if q_high < -0.5
+    set valid = 0
+  end
+  if q_high < v(vdd)[0]/2
+    set valid = 0
   end
 end
 

@@ -7,7 +7,7 @@ kauri-slicer wake-up from power-down, pattern and complement
 * after the drive starts a 2 ns edge, so release2 leads the pin edge by 0.2 ns
 .param hold={18.1*tper}
 .param release1={t0+2.75*tper} assert2={release1+hold}
-.param release2={t0+24*tper+1.64n} assert3={release2+hold}
+.param release2={t0+24*tper+1.54n} assert3={release2+hold}
 .param release3={t0+45.25*tper} tstop={release3+hold}
 
 .include $ROOT/cells/kauri_rx.sp
@@ -43,6 +43,8 @@ crdy_c rdy_c 0 20f
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
 .options klu
+* a whole-receiver run needs no tighter tolerance than its 4 % margin
+.options reltol=1e-3
 .tran 1n {tstop} uic
 
 .control

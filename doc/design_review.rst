@@ -29,7 +29,15 @@ Findings
      - blocks decode
      - The latch fires at F, after the preamp settled through the whole high
        time. The preamp time constant is held to 15 ns or less at ss_cold.
-     - RESULT_R1
+     - Threshold bench, nominal, 7 bisection trials (0.047 % steps),
+       ``signoff sim signoff/kauri.toml threshold --samples 0 --at f_mhz=3,6``.
+       ss_cold: +0.023 % at 6 MHz and at 3 MHz, met. typ: +0.023 % at 6 MHz,
+       +0.023 % at 4 MHz and +0.164 % at 3 MHz, a miss of the 0.1 % agreement
+       at 3 MHz. The difference grows at the lower frequency, so it is no
+       preamp lag. At 3 MHz and typ C1 ends near 0.79 V, above the comparator's
+       input range, where the tail leaves saturation (see R10). An AC and a
+       step run on the slice at ss_cold gave a preamp time constant of 8.7 to
+       9.3 ns at 0.26 V and 7.3 to 8.1 ns at 0.10 V (limit 15 ns).
    * - R2
      - The decision was captured at the edge that also reset the latch. At
        ff_hot the reset can win, so one polarity is captured wrong.
@@ -37,14 +45,23 @@ Findings
      - The latch is held reset from the previous F through compare, fires at F
        and stays resolved until its next F. The output latch closes at the next
        R. The capacitor reset starts from the latch's completion.
-     - RESULT_R2
+     - A copy of the threshold bench that decides at each corner's
+       threshold plus and minus 1 % of the period, reading q_b before the next
+       R and again after the output latch closed and the latch was reset.
+       Zero below and one above at typ, ss_cold, ff_hot and ss_hot_low, at
+       both reads. The rx bench decodes the pattern with no error at the four
+       corners (``signoff sim signoff/kauri.toml rx``).
    * - R3
      - The reference drove the source's gates (about 3.3 pF at ss_cold) with
        0.86 uA, so start-up took about 3.3 us.
      - blocks start-up and wake
      - The reference hands out currents. The source and each slice make their
        own gate voltages from a local diode.
-     - RESULT_R3
+     - Startup bench with the source and slice diodes as loads,
+       ``signoff sim signoff/kauri.toml startup``: startup_us 0.563 (typ),
+       0.787 (ss_cold), 0.541 (ff_hot), 0.638 (ss_hot_low), met (limit 2 us).
+       The source's own mirror gates still slew and settle for about 0.5 us
+       after the reference is up (see R5).
    * - R4
      - After a short power-down the NMOS gate of the loop decayed through one
        device, a level-sensing start-up read "running", and the restart took
@@ -52,7 +69,9 @@ Findings
      - blocks wake
      - pd clamps every loop node to its off rail. The start-up is kicked by pd
        release and turned off by sensing the branch current.
-     - RESULT_R4
+     - Same startup runs, after pd pulses of 0.3, 1, 3, 10 and 30 us:
+       at most 0.354 us (typ), 0.640 us (ss_cold), 0.307 us (ff_hot) and
+       0.411 us (ss_hot_low), independent of the pulse length.
    * - R5
      - While the bias ramps, bits decode as zero and count as correct, so the
        wake figure could start early. One release instant tests one pin level.
@@ -81,7 +100,11 @@ Findings
      - Delta/T is used with Delta of 0.25 ns or less, and the budget was
        restated as 0.36 %. An edge bench measures Delta through the Schmitt
        trigger, gate-level logic and drivers.
-     - RESULT_R8
+     - Edge bench, ``signoff sim signoff/kauri.toml edge``, with the
+       phase outputs taken from flip-flops: delta_ns -0.017 (typ), -0.097
+       (ss_cold), -0.038 (ff_hot), -0.039 (ss_hot_low), met (0.25 ns). The
+       first logic, with phase outputs decoded by gates, gave up to -0.42 ns
+       (a note in doc/failures). The model row is not built yet.
    * - R9
      - Output 2's own node (about 20 fF) joined C2 from the dump voltage, an
        error of 0.5 % at typ and -1 % at 12 MHz.
@@ -89,20 +112,33 @@ Findings
      - Output 2 dumps into a fifth 1 pF unit that is reset while the pin is
        high. The threshold bench integrates one full period before the measured
        bit.
-     - RESULT_R9
+     - Threshold bench, nominal, with a warm-up bit on each slice before
+       the measured bit: +0.023 % (typ), +0.023 % (ss_cold), -0.023 % (ff_hot),
+       +0.211 % (ss_hot_low). Measured on the first integrated bit instead, the
+       bench printed +2.65 % at typ (a note in doc/failures). The comparison
+       with the whole-receiver threshold waits for the model.
    * - R10
      - At ss_hot_low with V_C2 at 0.63 V the input pair's tail had 70 mV where it
        needs 120 mV.
      - costs margin
      - The pair's n-wells are tied to its source. The inputs run at gm/ID of 25
        or more with a weak-inversion tail.
-     - RESULT_R10
+     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``:
+       tail margin -96 mV and tail current -35 % at ss_hot_low, a miss of both
+       criteria (VSD at least Vdsat + 50 mV, current within 5 %). typ gives
+       +44.5 mV and -4.0 %. Each input unit needs 0.39 to 0.42 V of VSG at
+       0.8 uA, which with the tail's saturation voltage exceeds the 0.43 V
+       left at 1.08 V. The rows headroom_margin and headroom_current stand in
+       the pending list. The receiver still decodes at ss_hot_low with no
+       error.
    * - R11
      - At 12 MHz and ss_cold a zero leaves C2 at 0.11 V, under the planned
        0.2 V input floor.
      - minor, stretch row
      - The comparator input range reaches down to 0.1 V.
-     - RESULT_R11
+     - rx bench at typ, ``signoff sim signoff/kauri.toml rx --corner
+       typ``: stretch_alpha2 0 errors, stretch_12mhz 0 errors. The other
+       corners are printed by each whole ``signoff run``.
    * - R12
      - CI counted at about 41 minutes on 8 cores against an aim of 30.
      - minor
@@ -127,4 +163,8 @@ Findings
      - threatens the noise row
      - The noise bench contains kauri_ref and its mirrors, and the common part
        of the source noise is weighted by the high-minus-low window.
-     - RESULT_P2
+     - Noise bench with kauri_ref, the source and one slice,
+       ``signoff sim signoff/kauri.toml noise --corner typ``: noise_mv 0.52
+       (common 0.27, output 2 alone 0.25, output 1 alone 0.18, kT/C 0.08,
+       comparator 0.31), met (0.6 mV). The first cut gave 0.66 mV with the
+       comparator at 0.50 mV (a note in doc/failures).

@@ -5,7 +5,7 @@ LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 
 cosim: build/cosim/kauri_pg_cosim.so
 
-gates: build/kauri_pg_gates.sp
+gates: build/kauri_pg_gates.sp build/kauri_pg_state.ctl
 
 # vlnggen works in the current folder and names the library after the first .v file
 build/cosim/kauri_pg_cosim.so: rtl/kauri_pg_cosim.v rtl/kauri_pg.sv
@@ -35,3 +35,10 @@ logic-reset: $(LOGIC_RESET_TOPS:%=build/logic/%.vvp)
 	for top in $(LOGIC_RESET_TOPS); do vvp -n build/logic/$$top.vvp >> build/logic/reset.log || exit 1; done
 	@grep -v '^failures = \|finish called' build/logic/reset.log || true
 	@awk '/^failures = / {n++; sum += $$3} END {if (n != 2) {print "failures = missing"; exit 1} print "failures = " sum; exit sum != 0}' build/logic/reset.log
+
+# flip-flops of the present synthesis, for the power-down latch check
+build/kauri_pg_state.ctl: build/kauri_pg_gates.sp
+	awk 'BEGIN {print "phase-generator flip-flops, generated from $<"; print ".control"} \
+	    /sg13g2_dfrbpq/ {flops = flops " " $$1; if ($$2 !~ /^(int_a|int_b|smp_a|smp_b|dec_a|dec_b|dout|rdy)$$/) nets = nets " xrx.xpg." $$2} \
+	    END {print "set pg_flops = (" flops " )"; print "set pg_nets = (" nets " )"; print ".endc"}' $< > $@
+	grep -q 'pg_flops = ( x' $@

@@ -22,7 +22,7 @@ module kauri_pg (
     logic [1:0] g_next;
     logic load_a;
     logic load_b;
-    logic armed;
+    logic [1:0] loads;
 
     assign clear = pd | ~bgood;
 
@@ -75,12 +75,13 @@ module kauri_pg (
     assign load_a = run & ~s & (g == 2'b00);
     assign load_b = run & ~s & (g == 2'b11);
 
-    // rdy waits for the second load of q_b, the first bit whose slice had a
-    // capacitor reset and a whole integration period after the release
+    // rdy waits for the fourth load of q_b. The first bit of slice b after
+    // the release had no capacitor reset, and the source's mirror gates settle
+    // for about 1 us after bgood, so bits up to the third load can be wrong.
     always_ff @(negedge ck or posedge clear)
         if (clear) begin
             dout  <= 1'b0;
-            armed <= 1'b0;
+            loads <= 2'd0;
             rdy   <= 1'b0;
         end else begin
             if (load_a)
@@ -88,8 +89,9 @@ module kauri_pg (
             else if (load_b)
                 dout <= q_b;
             if (load_b) begin
-                armed <= 1'b1;
-                rdy   <= armed;
+                if (loads != 2'd3)
+                    loads <= loads + 2'd1;
+                rdy <= loads == 2'd3;
             end
         end
 

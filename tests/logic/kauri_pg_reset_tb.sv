@@ -129,7 +129,7 @@ module kauri_pg_powerup_tb;
         edges(4, "pin toggling, bgood low");
         bgood = 1'b1;
         #1 check_known("bgood high");
-        edges(16, "running after bgood");
+        edges(24, "running after bgood");
         if (!rdy) begin
             failures = failures + 1;
             $display("rdy not up after bgood");
