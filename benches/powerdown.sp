@@ -6,6 +6,7 @@ kauri-slicer supply current in power-down, pin toggling
 
 .include $ROOT/cells/kauri_rx.sp
 .include $ROOT/build/kauri_pg_gates.sp
+.include $ROOT/build/kauri_pg_latch.inc
 .include $ROOT/benches/pattern.inc
 
 vdd vdd 0 {vdd}
@@ -28,28 +29,18 @@ crdy rdy 0 20f
 
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
-* a whole-receiver run needs no tighter tolerance than its 4 % margin
-.options reltol=1e-3
 .tran 1n {tstop} uic
 
 .control
-* slice latches, phase-generator flip-flops (outputs, master and slave nodes), schmitt and edge detector
+* slice latches, phase outputs, schmitt trigger and edge detector.
+* the flip-flops of the phase generator are judged by the generated probe pg_latch_worst
 set nodes = ( xrx.xanalog.xslice_a.xa xrx.xanalog.xslice_a.xb xrx.xanalog.xslice_a.qi xrx.xanalog.xslice_a.qbar
 + xrx.xanalog.xslice_b.xa xrx.xanalog.xslice_b.xb xrx.xanalog.xslice_b.qi xrx.xanalog.xslice_b.qbar
 + xrx.int_a xrx.int_b xrx.smp_a xrx.smp_b xrx.dec_a xrx.dec_b dout rdy
 + xrx.xanalog.xst.pdb xrx.xanalog.xst.x xrx.xanalog.xst.y xrx.xanalog.xst.sa xrx.xanalog.xst.d1
 + xrx.xanalog.xst.d2 xrx.xanalog.xst.d3 xrx.xanalog.xst.d4 xrx.xanalog.xst.yb xrx.xanalog.xst.d4b
 + xrx.xanalog.xst.z xrx.s xrx.ck )
-* the generated list names the flip-flops and their outputs in the present synthesis
-source $ROOT/build/kauri_pg_state.ctl
-set nodes = ( $nodes $pg_nets )
-foreach flop $pg_flops
-  foreach inner net2 net4 net5 net6
-    set nodes = ( $nodes xrx.xpg.{$flop}.{$inner} )
-  end
-end
-
-save vdd#branch v(vdd) v(window_start) v(window_stop)
+save vdd#branch v(vdd) v(window_start) v(window_stop) v(pg_latch_worst)
 foreach node $nodes
   save v($node)
 end
@@ -73,6 +64,9 @@ foreach node $nodes
   if distance > worst
     let worst = distance
   end
+end
+if v(pg_latch_worst)[last] > worst
+  let worst = v(pg_latch_worst)[last]
 end
 let latch_worst_mv = worst * 1000
 echo "latch_worst_mv = $&latch_worst_mv"

@@ -23,8 +23,6 @@ cdclk dclk 0 20f
 crdy rdy 0 20f
 
 * every node starts at 0 V with the supply
-* a whole-receiver run needs no tighter tolerance than its 4 % margin
-.options reltol=1e-3
 .tran 1n {tstop} uic
 
 .control

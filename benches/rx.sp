@@ -25,8 +25,6 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
-* a whole-receiver run needs no tighter tolerance than its 4 % margin, and is twice as fast
-.options reltol=1e-3
 .tran 1n {tstop}
 
 .control

@@ -43,8 +43,6 @@ crdy_c rdy_c 0 20f
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
 .options klu
-* a whole-receiver run needs no tighter tolerance than its 4 % margin
-.options reltol=1e-3
 .tran 1n {tstop} uic
 
 .control

@@ -5,7 +5,7 @@ LOGIC_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 
 cosim: build/cosim/kauri_pg_cosim.so
 
-gates: build/kauri_pg_gates.sp build/kauri_pg_state.ctl
+gates: build/kauri_pg_gates.sp build/kauri_pg_latch.inc
 
 # vlnggen works in the current folder and names the library after the first .v file
 build/cosim/kauri_pg_cosim.so: rtl/kauri_pg_cosim.v rtl/kauri_pg.sv
@@ -23,22 +23,24 @@ build/kauri_pg_gates.sp: build/kauri_pg_gates.json synth/gates_to_spice.py
 
 # reset tests in Icarus
 LOGIC_RESET_TB := tests/logic/kauri_pg_reset_tb.sv
-LOGIC_RESET_TOPS := kauri_pg_reset_tb kauri_pg_powerup_tb
+LOGIC_RESET_CASES := reset powerup
 
-build/logic/%.vvp: rtl/kauri_pg.sv $(LOGIC_RESET_TB)
+build/logic/reset.vvp: rtl/kauri_pg.sv $(LOGIC_RESET_TB)
 	mkdir -p build/logic
-	iverilog -g2012 -s $* -o $@ rtl/kauri_pg.sv $(LOGIC_RESET_TB)
+	iverilog -g2012 -s kauri_pg_reset_tb -P kauri_pg_reset_tb.POWER_UP=0 -o $@ rtl/kauri_pg.sv $(LOGIC_RESET_TB)
+
+build/logic/powerup.vvp: rtl/kauri_pg.sv $(LOGIC_RESET_TB)
+	mkdir -p build/logic
+	iverilog -g2012 -s kauri_pg_reset_tb -P kauri_pg_reset_tb.POWER_UP=1 -o $@ rtl/kauri_pg.sv $(LOGIC_RESET_TB)
 
 # a testbench that stops early prints no failures line, so a missing line fails too
-logic-reset: $(LOGIC_RESET_TOPS:%=build/logic/%.vvp)
+logic-reset: $(LOGIC_RESET_CASES:%=build/logic/%.vvp)
 	rm -f build/logic/reset.log
-	for top in $(LOGIC_RESET_TOPS); do vvp -n build/logic/$$top.vvp >> build/logic/reset.log || exit 1; done
+	for case in $(LOGIC_RESET_CASES); do vvp -n build/logic/$$case.vvp >> build/logic/reset.log || exit 1; done
 	@grep -v '^failures = \|finish called' build/logic/reset.log || true
 	@awk '/^failures = / {n++; sum += $$3} END {if (n != 2) {print "failures = missing"; exit 1} print "failures = " sum; exit sum != 0}' build/logic/reset.log
 
-# flip-flops of the present synthesis, for the power-down latch check
-build/kauri_pg_state.ctl: build/kauri_pg_gates.sp
-	awk 'BEGIN {print "phase-generator flip-flops, generated from $<"; print ".control"} \
-	    /sg13g2_dfrbpq/ {flops = flops " " $$1; if ($$2 !~ /^(int_a|int_b|smp_a|smp_b|dec_a|dec_b|dout|rdy)$$/) nets = nets " xrx.xpg." $$2} \
-	    END {print "set pg_flops = (" flops " )"; print "set pg_nets = (" nets " )"; print ".endc"}' $< > $@
-	grep -q 'pg_flops = ( x' $@
+# distance of every flip-flop node from its nearer rail, for the power-down bench
+build/kauri_pg_latch.inc: build/kauri_pg_gates.sp
+	awk -f synth/latch_probe.awk $< > $@
+	grep -q '^bpg_latch_worst ' $@
