@@ -42,7 +42,6 @@ crdy_c rdy_c 0 20f
 
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
-.options klu
 .tran 1n {tstop} uic
 
 .control

@@ -79,20 +79,34 @@ Findings
      - The wake figure is the worst over releases with the pin low, high and
        0.2 ns before an edge, with the pattern and its complement. rdy waits for
        bgood, and any error after rdy fails the release.
-     - RESULT_R5
+     - The patch tests/faults/slow_startup.patch, a deliberate test bug
+       applied to a copy, delays the reference's start-up kick. Startup bench on
+       the copy at typ: 0.35 us to 1.37 us after pd release. Wake bench on the
+       copy at typ: wake_us 3.017, with two of six cases not woken within
+       their 3 us (``signoff sim signoff/kauri.toml wake --corner typ`` in the
+       copy). Against the unpatched WAKE_R5_BASE.
    * - R6
      - The phase generator read s in a race against ck, with setup shortest at
        ff_hot. d_cosim orders events, so no bench would show the race.
      - can block decode unseen
      - The machine acts on ck's trailing edge. The ck pulse is sized at ff_hot.
        The wake bench runs the gate-level phase generator at every corner.
-     - RESULT_R6
+     - Wake bench with gate-level logic, CI: wake_us 1.128 (ss_cold),
+       1.001 (ff_hot), 1.045 (ss_hot_low), no error after rdy. WAKE_R6_TYP
+       Edge bench at ff_hot: ck pulse 1.71 ns, 1.31 ns beyond the slow-corner
+       setup and minimum pulse of sg13g2_dfrbpq_1 (row ck_pulse_margin). The
+       flow's slack rows are not built yet. The first wake runs failed at every
+       corner with a wrong bit just after rdy (a note in doc/failures).
    * - R7
      - The slice latches were outside the power-down reset. A master left near
        mid-rail draws tens of microamperes at ff_hot against 500 nA.
      - blocks power-down current
      - pd enters kauri_slice and clears both latches.
-     - RESULT_R7
+     - Powerdown bench, CI: every slice latch, phase output,
+       flip-flop node and Schmitt-trigger node within 0.17 mV of a rail at
+       every corner (row powerdown_latches). Supply current 13 nA (typ),
+       1.8 nA (ss_cold), 12 nA (ss_hot_low) and 517 nA at ff_hot, a miss of
+       the 500 nA limit that stands in the pending list.
    * - R8
      - The edge-asymmetry shift is Delta/T, not Delta/(2T), and the systematic
        budget did not add up.
@@ -144,7 +158,10 @@ Findings
      - minor
      - Short threshold searches from the operating point. The CI time is
        measured and recorded.
-     - RESULT_R12
+     - CI on a clean clone with an empty HOME, 8 cores: CI_MINUTES
+       minutes, a miss of the 30 minute aim. The largest items are the wake
+       bench (two receivers with gate-level logic, about 30 minutes a corner),
+       the 80 threshold runs and the 12 rx runs of about 10 minutes each.
    * - P1
      - The supply ramps with pd already low. Without a reset while pd is low,
        the phase generator and the rdy flags come up at random, and rdy can
@@ -154,7 +171,12 @@ Findings
        low, and only the release is synchronised to ck. The slices and the
        source are cleared by pd and by the phase outputs that the reset holds
        low.
-     - RESULT_P1
+     - Icarus power-up case of ``make logic-reset`` (row logic_reset):
+       no unknown output, rdy up after bgood. Powerup bench, a 5 us supply
+       ramp with pd tied low and gate-level logic, CI: no wrong bit after rdy
+       at typ, ss_cold and ss_hot_low. At ff_hot rdy rose at 2.8 us with the
+       supply at 0.74 V and the next bit was wrong, so the case is still open
+       and the row powerup_errors stands in the pending list.
    * - P2
      - The noise bench held only the comparator and the source. Reference noise
        is common to both outputs but reaches V_C2 - V_C1 through the

@@ -35,7 +35,32 @@ BENCH --corner CORNER` or by `signoff run signoff/kauri.toml`. No block is
 drawn yet, so nothing is from an extracted layout. The real-number model is not
 built yet.
 
-RESULTS_TABLE
+The run named "CI" is the whole `signoff run signoff/kauri.toml` of one clean
+clone on 8 cores. Every figure in it is from the schematic.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, schematic |
+| threshold_sigma: decision threshold sigma, 20 seeds | 0.6 % | 0.336 (typ), 0.482 (ss_cold), 0.286 (ff_hot), 0.324 % (ss_hot_low) | CI, threshold bench, schematic |
+| noise: decision noise at typ, an estimate from .noise | 0.6 mV | 0.52 mV | CI, noise bench, schematic |
+| power at 6 MHz, logic included | 70 uW | 41 uW | `signoff sim signoff/kauri.toml power --corner typ`, schematic with gate-level logic |
+| powerdown_current | 500 nA | 13 (typ), 1.8 (ss_cold), 517 (ff_hot, a miss), 12 nA (ss_hot_low) | CI, powerdown bench, schematic |
+| wake: pd release to the first correct bit | 3 us | 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), typ WAKE_TYP | CI, wake bench, schematic with gate-level logic |
+| reference_startup | 2 us | 0.56 (typ), 0.79 (ss_cold), 0.54 (ff_hot), 0.64 us (ss_hot_low) | CI, startup bench, schematic |
+| stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, schematic |
+| model_ber, model_agreement | 0, 0.3 % | not built | |
+| logic_reset | 0 | 0 | CI, Icarus |
+| logic_bench, flow rows | | not built | |
+
+The project's own rows from the design review:
+
+| row | limit | figure | run |
+|---|---|---|---|
+| edge_delta: falling-minus-rising delay, pin to switch | 0.25 ns | -0.017 (typ), -0.098 (ss_cold), -0.038 (ff_hot), -0.039 ns (ss_hot_low) | CI, edge bench, schematic with gate-level logic |
+| ck_pulse_margin | 0.05 ns | 1.39 (typ), 1.54 (ss_cold), 1.31 (ff_hot), 2.26 ns (ss_hot_low) | CI, edge bench, schematic |
+| powerdown_latches: worst latch node from its rail | 50 mV | 0.17 mV (ff_hot) | CI, powerdown bench, schematic |
+| powerup_errors: bits wrong after rdy, supply ramp with pd low | 0 | 0 (typ, ss_cold, ss_hot_low), 1 (ff_hot, a miss) | CI, powerup bench, schematic |
+| headroom_margin, headroom_current: comparator tail at 0.65 V inputs | 50 mV, 5 % | -96 mV and -35 % at ss_hot_low, misses | CI, headroom bench, schematic |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
