@@ -84,7 +84,7 @@ Findings
        the copy at typ: 0.35 us to 1.37 us after pd release. Wake bench on the
        copy at typ: wake_us 3.017, with two of six cases not woken within
        their 3 us (``signoff sim signoff/kauri.toml wake --corner typ`` in the
-       copy). Against the unpatched WAKE_R5_BASE.
+       copy). The unpatched deck at typ gave wake_us 1.044, so the slowed start-up raised the figure by 1.97 us, met (at least 0.9 us).
    * - R6
      - The phase generator read s in a race against ck, with setup shortest at
        ff_hot. d_cosim orders events, so no bench would show the race.
@@ -92,7 +92,7 @@ Findings
      - The machine acts on ck's trailing edge. The ck pulse is sized at ff_hot.
        The wake bench runs the gate-level phase generator at every corner.
      - Wake bench with gate-level logic, CI: wake_us 1.128 (ss_cold),
-       1.001 (ff_hot), 1.045 (ss_hot_low), no error after rdy. WAKE_R6_TYP
+       1.001 (ff_hot), 1.045 (ss_hot_low), no error after rdy. At typ the CI run stopped with "timestep too small" (a note in doc/failures). The deck without KLU then gave 1.044 us at typ, no error after rdy (``signoff sim signoff/kauri.toml wake --corner typ``).
        Edge bench at ff_hot: ck pulse 1.71 ns, 1.31 ns beyond the slow-corner
        setup and minimum pulse of sg13g2_dfrbpq_1 (row ck_pulse_margin). The
        flow's slack rows are not built yet. The first wake runs failed at every
@@ -158,7 +158,7 @@ Findings
      - minor
      - Short threshold searches from the operating point. The CI time is
        measured and recorded.
-     - CI on a clean clone with an empty HOME, 8 cores: CI_MINUTES
+     - CI on a clean clone with an empty HOME, 8 cores: 61
        minutes, a miss of the 30 minute aim. The largest items are the wake
        bench (two receivers with gate-level logic, about 30 minutes a corner),
        the 80 threshold runs and the 12 rx runs of about 10 minutes each.

@@ -18,4 +18,4 @@ Fix
 ---
 
 KLU was removed from the wake deck, so it runs on the same solver as the rx
-bench, which never stopped this way. WAKE_FIX_RESULT
+bench, which never stopped this way. The changed deck ran through at typ and printed wake_us 1.044 with no error after rdy.

@@ -36,7 +36,8 @@ drawn yet, so nothing is from an extracted layout. The real-number model is not
 built yet.
 
 The run named "CI" is the whole `signoff run signoff/kauri.toml` of one clean
-clone on 8 cores. Every figure in it is from the schematic.
+clone on 8 cores, made before the last changes to the wake and power decks.
+Every figure is from the schematic.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -45,7 +46,7 @@ clone on 8 cores. Every figure in it is from the schematic.
 | noise: decision noise at typ, an estimate from .noise | 0.6 mV | 0.52 mV | CI, noise bench, schematic |
 | power at 6 MHz, logic included | 70 uW | 41 uW | `signoff sim signoff/kauri.toml power --corner typ`, schematic with gate-level logic |
 | powerdown_current | 500 nA | 13 (typ), 1.8 (ss_cold), 517 (ff_hot, a miss), 12 nA (ss_hot_low) | CI, powerdown bench, schematic |
-| wake: pd release to the first correct bit | 3 us | 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), typ WAKE_TYP | CI, wake bench, schematic with gate-level logic |
+| wake: pd release to the first correct bit | 3 us | 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), 1.04 us at typ from `signoff sim signoff/kauri.toml wake --corner typ` after the deck left KLU | CI, wake bench, schematic with gate-level logic |
 | reference_startup | 2 us | 0.56 (typ), 0.79 (ss_cold), 0.54 (ff_hot), 0.64 us (ss_hot_low) | CI, startup bench, schematic |
 | stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, schematic |
 | model_ber, model_agreement | 0, 0.3 % | not built | |
@@ -77,7 +78,12 @@ run of correct bits. `make logic-reset` runs the phase generator's reset tests
 in Icarus.
 
 CI (`.ci/run`) installs the Python packages it uses, runs `make test` with an
-empty HOME and prints the pending list. Its wall time on 8 cores was CI_TIME.
+empty HOME and prints the pending list. Its wall time on 8 cores was 61 minutes (3632 s), against an aim of 30
+minutes. That run ended in SIGNOFF FAIL, on four items since mended or listed:
+the power deck's window began before rdy (fixed, 41 uW in its own run), the
+power-down current at ff_hot and the power-up case at ff_hot (both now in the
+pending list), and the wake run at typ, which stopped on the time step (the
+deck has since left KLU). CI has not been run again since those changes.
 
 ## Tools
 
