@@ -42,6 +42,10 @@ crdy_c rdy_c 0 20f
 
 * the receiver's operating point fails at ss_cold with pd high, so the run
 * starts with every node at 0 V and lets pd set the state
+* 10 aF from every node to ground, far below any wire load: without it the
+* run at ff_hot stopped on the time step at 6.37 us, as a slice latch fired,
+* also with 100 Newton iterations a step (see the note on the wake time step)
+.options cshunt=1e-17
 .tran 1n {tstop} uic
 
 .control

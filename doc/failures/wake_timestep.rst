@@ -6,16 +6,37 @@ small" at node pd, so the wake row had no figure at that corner. The same deck
 had run through at all four corners before the phase generator gained two
 flip-flops, and the copy with the slowed reference start-up ran through after.
 
+KLU was then removed from the deck. The next whole CI run went through at typ,
+ss_cold and ss_hot_low, but stopped at ff_hot at 6.366 us, again at node pd.
+
 Cause
 -----
 
-Not found. The deck started every node at 0 V (uic) and used KLU. Both ran
-clean in other runs, and the stop came between two pd edges. Two wake runs with the
-tolerance eased to 1e-3 stopped the same way at node pd, and a power-up run at
-node pin, so the tolerance was set back to that of the configuration.
+Not found in full. What the runs at ff_hot showed:
+
+- The deck rerun with every node saved stopped at the same instant. In the
+  last 2 ns before the stop, slice b of the receiver on the pattern was
+  resolving its regenerative latch (xb falling from 0.70 to 0.44 V) 8 ns after
+  a falling pin edge; the other nodes were settled.
+- The step had fallen to 1.25e-21 s, where every capacitor holds its node, so
+  Newton failed to converge at any step and not because the steps were long.
+  With 100 Newton iterations a step (``itl4=100``) the run stopped at the
+  same instant.
+- A run with the largest step halved to 0.5 ns stopped earlier, at 4.935 us,
+  at the end of a rising pin edge, also at node pd. pd is the node that both
+  receivers share, and ngspice names the first node that it finds unconverged.
+- Runs with 10 aF from every node to ground (``cshunt=1e-17``), or with
+  1 TOhm from every node to ground (``rshunt=1e12``), went past both instants.
+
+Earlier, two wake runs with the tolerance eased to 1e-3 stopped the same way
+at node pd, and a power-up run at node pin, so the tolerance stays at that of
+the configuration.
 
 Fix
 ---
 
-KLU was removed from the wake deck, so it runs on the same solver as the rx
-bench, which never stopped this way. The changed deck ran through at typ and printed wake_us 1.044 with no error after rdy.
+The wake deck adds 10 aF from every node to ground (``.options cshunt=1e-17``),
+far below the wire loads that the deck already carries, and runs on ngspice's
+default solver. rshunt was not taken, because it adds a DC current at every
+node. The other whole-receiver decks, which have not stopped this way, are
+unchanged.
