@@ -5,7 +5,8 @@ The plan was reviewed once before design work, by readers who had only the
 specification and the plan. Each finding below was shown by arithmetic on a
 concrete case. The table keeps the failing case, its severity, the fix that was
 made, and the run that covers it with what that run printed. Figures are from
-the schematic unless a row says otherwise.
+the schematic unless a row says otherwise. "CI" is the whole ``.ci/run`` on a
+clean clone with an empty HOME of 2026-12-23, which ended in SIGNOFF OPEN.
 
 A second reading of the plan added cases P1 and P2 after the first circuits
 existed.
@@ -91,8 +92,11 @@ Findings
      - can block decode unseen
      - The machine acts on ck's trailing edge. The ck pulse is sized at ff_hot.
        The wake bench runs the gate-level phase generator at every corner.
-     - Wake bench with gate-level logic, CI: wake_us 1.128 (ss_cold),
-       1.001 (ff_hot), 1.045 (ss_hot_low), no error after rdy. At typ the CI run stopped with "timestep too small" (a note in doc/failures). The deck without KLU then gave 1.044 us at typ, no error after rdy (``signoff sim signoff/kauri.toml wake --corner typ``).
+     - Wake bench with gate-level logic, CI: wake_us 1.044 (typ), 1.128
+       (ss_cold), 1.001 (ff_hot), 1.045 (ss_hot_low), no error after rdy.
+       Two earlier CI runs each lost one corner to "timestep too small", mended
+       by 10 aF from every node to ground in the wake deck (a note in
+       doc/failures).
        Edge bench at ff_hot: ck pulse 1.71 ns, 1.31 ns beyond the slow-corner
        setup and minimum pulse of sg13g2_dfrbpq_1 (row ck_pulse_margin). The
        flow's slack rows are not built yet. The first wake runs failed at every
@@ -158,10 +162,11 @@ Findings
      - minor
      - Short threshold searches from the operating point. The CI time is
        measured and recorded.
-     - CI on a clean clone with an empty HOME, 8 cores: 61
-       minutes, a miss of the 30 minute aim. The largest items are the wake
-       bench (two receivers with gate-level logic, about 30 minutes a corner),
-       the 80 threshold runs and the 12 rx runs of about 10 minutes each.
+     - CI on a clean clone with an empty HOME, 8 cores: 70 minutes
+       (4190 s), a miss of the 30 minute aim, within the 120 minute bound. The
+       largest items are the wake bench (two receivers with gate-level logic,
+       about 45 minutes a corner), the 12 rx runs of about 8 minutes each and
+       the 80 threshold runs.
    * - P1
      - The supply ramps with pd already low. Without a reset while pd is low,
        the phase generator and the rdy flags come up at random, and rdy can

@@ -35,18 +35,19 @@ BENCH --corner CORNER` or by `signoff run signoff/kauri.toml`. No block is
 drawn yet, so nothing is from an extracted layout. The real-number model is not
 built yet.
 
-The run named "CI" is the whole `signoff run signoff/kauri.toml` of one clean
-clone on 8 cores, made before the last changes to the wake and power decks.
-Every figure is from the schematic.
+The run named "CI" is the whole `.ci/run` (and in it `signoff run
+signoff/kauri.toml`) of one clean clone with an empty HOME on 8 cores, on
+2026-12-23, at the commit that gave the wake deck its 10 aF node capacitance.
+It ended in SIGNOFF OPEN. Every figure is from the schematic.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, schematic |
 | threshold_sigma: decision threshold sigma, 20 seeds | 0.6 % | 0.336 (typ), 0.482 (ss_cold), 0.286 (ff_hot), 0.324 % (ss_hot_low) | CI, threshold bench, schematic |
 | noise: decision noise at typ, an estimate from .noise | 0.6 mV | 0.52 mV | CI, noise bench, schematic |
-| power at 6 MHz, logic included | 70 uW | 41 uW | `signoff sim signoff/kauri.toml power --corner typ`, schematic with gate-level logic |
+| power at 6 MHz, logic included | 70 uW | 41.1 uW | CI, power bench, schematic with gate-level logic |
 | powerdown_current | 500 nA | 13 (typ), 1.8 (ss_cold), 517 (ff_hot, a miss), 12 nA (ss_hot_low) | CI, powerdown bench, schematic |
-| wake: pd release to the first correct bit | 3 us | 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), 1.04 us at typ from `signoff sim signoff/kauri.toml wake --corner typ` after the deck left KLU | CI, wake bench, schematic with gate-level logic |
+| wake: pd release to the first correct bit | 3 us | 1.04 (typ), 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), no error after rdy | CI, wake bench, schematic with gate-level logic |
 | reference_startup | 2 us | 0.56 (typ), 0.79 (ss_cold), 0.54 (ff_hot), 0.64 us (ss_hot_low) | CI, startup bench, schematic |
 | stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, schematic |
 | model_ber, model_agreement | 0, 0.3 % | not built | |
@@ -78,12 +79,10 @@ run of correct bits. `make logic-reset` runs the phase generator's reset tests
 in Icarus.
 
 CI (`.ci/run`) installs the Python packages it uses, runs `make test` with an
-empty HOME and prints the pending list. Its wall time on 8 cores was 61 minutes (3632 s), against an aim of 30
-minutes. That run ended in SIGNOFF FAIL, on four items since mended or listed:
-the power deck's window began before rdy (fixed, 41 uW in its own run), the
-power-down current at ff_hot and the power-up case at ff_hot (both now in the
-pending list), and the wake run at typ, which stopped on the time step (the
-deck has since left KLU). CI has not been run again since those changes.
+empty HOME and prints the pending list. The CI run above took 70 minutes
+(4190 s) on 8 cores, against an aim of 30 minutes; the four wake runs, about
+45 minutes each, set most of it. It ended in SIGNOFF OPEN: every row that
+failed stands in `signoff/pending`, and the planted fault was caught.
 
 ## Tools
 
