@@ -25,8 +25,11 @@ Not found in full. What the runs at ff_hot showed:
 - A run with the largest step halved to 0.5 ns stopped earlier, at 4.935 us,
   at the end of a rising pin edge, also at node pd. pd is the node that both
   receivers share, and ngspice names the first node that it finds unconverged.
-- Runs with 10 aF from every node to ground (``cshunt=1e-17``), or with
-  1 TOhm from every node to ground (``rshunt=1e12``), went past both instants.
+- A run with 10 aF from every node to ground (``cshunt=1e-17``) ran to the
+  end and gave wake_us 1.001 with no error after rdy, the figure of the last
+  run at ff_hot that went through. A run with 1 TOhm from every node to ground
+  (``rshunt=1e12``) went past 6.37 us and was stopped at 7.8 us to free the
+  cores. Neither was run with the 0.5 ns step.
 
 Earlier, two wake runs with the tolerance eased to 1e-3 stopped the same way
 at node pd, and a power-up run at node pin, so the tolerance stays at that of
@@ -39,4 +42,7 @@ The wake deck adds 10 aF from every node to ground (``.options cshunt=1e-17``),
 far below the wire loads that the deck already carries, and runs on ngspice's
 default solver. rshunt was not taken, because it adds a DC current at every
 node. The other whole-receiver decks, which have not stopped this way, are
-unchanged.
+unchanged. The whole CI run that followed went through the wake bench at all
+four corners: wake_us 1.044 (typ), 1.128 (ss_cold), 1.001 (ff_hot) and
+1.045 us (ss_hot_low), no error after rdy. The runs took about 45 minutes a
+corner, against about 42 before.
