@@ -165,7 +165,7 @@ Findings
      - CI on a clean clone with an empty HOME, 8 cores: 70 minutes
        (4190 s), a miss of the 30 minute aim, within the 120 minute bound. The
        largest items are the wake bench (two receivers with gate-level logic,
-       about 45 minutes a corner), the 12 rx runs of about 8 minutes each and
+       about 45 minutes a corner), the 12 rx runs of 8 to 10 minutes each and
        the 80 threshold runs.
    * - P1
      - The supply ramps with pd already low. Without a reset while pd is low,

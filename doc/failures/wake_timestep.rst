@@ -17,14 +17,15 @@ Not found in full. What the runs at ff_hot showed:
 - The deck rerun with every node saved stopped at the same instant. In the
   last 2 ns before the stop, slice b of the receiver on the pattern was
   resolving its regenerative latch (xb falling from 0.70 to 0.44 V) 8 ns after
-  a falling pin edge; the other nodes were settled.
-- The step had fallen to 1.25e-21 s, where every capacitor holds its node, so
-  Newton failed to converge at any step and not because the steps were long.
+  a falling pin edge; no other node moved by more than about 20 mV.
+- The step had fallen to 1.25e-21 s, so Newton failed to converge even at
+  steps far too short for any capacitor node to move; long steps are not the
+  cause.
   With 100 Newton iterations a step (``itl4=100``) the run stopped at the
   same instant.
 - A run with the largest step halved to 0.5 ns stopped earlier, at 4.935 us,
-  at the end of a rising pin edge, also at node pd. pd is the node that both
-  receivers share, and ngspice names the first node that it finds unconverged.
+  at the end of a rising pin edge, also at node pd, the node that both
+  receivers share. Why ngspice names pd each time was not looked into.
 - A run with 10 aF from every node to ground (``cshunt=1e-17``) ran to the
   end and gave wake_us 1.001 with no error after rdy, the figure of the last
   run at ff_hot that went through. A run with 1 TOhm from every node to ground
