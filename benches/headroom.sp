@@ -39,6 +39,7 @@ alter vc2 dc = $&vin_top
 op
 let id_top = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
 let vsd = v(vdd) - v(xslice.tail)
+let vsg = v(xslice.tail) - v(c2)
 let vdsat = abs(@n.xslice.xt1.nsg13_lv_pmos[vdss])
 let four_ut = 4*1.380649e-23*v(kelvin)/1.602177e-19
 
@@ -60,12 +61,14 @@ if $ok > 0
   let tail_current_ua = id_top*1e6
   let tail_vsd_mv = vsd*1000
   let tail_vdsat_mv = vdsat*1000
+  let input_vsg_mv = vsg*1000
   let tail_four_ut_mv = four_ut*1000
   let tail_margin_mv = (vsd - vdsat_used)*1000
   let tail_current_error_pct = (id_top/$id_mid - 1)*100
   echo "tail_current_ua = $&tail_current_ua"
   echo "tail_vsd_mv = $&tail_vsd_mv"
   echo "tail_vdsat_mv = $&tail_vdsat_mv"
+  echo "input_vsg_mv = $&input_vsg_mv"
   echo "tail_four_ut_mv = $&tail_four_ut_mv"
   echo "tail_margin_mv = $&tail_margin_mv"
   echo "tail_current_error_pct = $&tail_current_error_pct"
