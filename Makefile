@@ -8,6 +8,7 @@ SIM := build/signoff/kauri.sim
 all: build
 
 include mk/logic.mk
+include mk/crossings.mk
 
 build: cosim gates check-patterns
 
