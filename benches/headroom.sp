@@ -1,12 +1,15 @@
-kauri-slicer comparator tail headroom with both inputs at the top of the range
+kauri-slicer comparator tail headroom with both inputs at the top of the range, and the pair at the floor
 
-.param vin_top=0.65 vin_mid=0.40
+.param vin_top=0.65 vin_mid=0.40 vin_floor=0.10 vstep=1m
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vc1 c1 0 {vin_mid}
 vc2 c2 0 {vin_mid}
 vtop top 0 {vin_top}
+vfloor floor 0 {vin_floor}
+vmid mid 0 {vin_mid}
+vstep_level step 0 {vstep}
 btemp kelvin 0 v=temper+273.15
 
 * compare phase, latch held reset
@@ -20,22 +23,48 @@ xpd pd pd_n vdd vss sg13g2_inv_1
 * reference, unused outputs on diode loads
 xref pd ib_src ib_cmp_a ib_cmp_b bgood vdd vss kauri_ref
 xld_src ib_src ib_src vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u
 
 xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
 
 .control
 set ok = 1
 
-* inputs in the middle of the range
+* inputs in the middle of the range, gain from a step on c2
 op
 let vin_top = v(top)
+set vin_top = "$&vin_top"
+let vin_floor = v(floor)
+set vin_floor = "$&vin_floor"
+let vin_mid_step = v(mid) + v(step)
+set vin_mid_step = "$&vin_mid_step"
+let vin_floor_step = v(floor) + v(step)
+set vin_floor_step = "$&vin_floor_step"
 let id_mid = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
 set id_mid = "$&id_mid"
+let split_mid = v(xslice.d2) - v(xslice.d1)
+set split_mid = "$&split_mid"
+alter vc2 dc = $vin_mid_step
+op
+let gain_mid = (v(xslice.d2) - v(xslice.d1) - $split_mid)/v(step)
+set gain_mid = "$&gain_mid"
+
+* both inputs at the floor of the range
+alter vc1 dc = $vin_floor
+alter vc2 dc = $vin_floor
+op
+let id_floor = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+set id_floor = "$&id_floor"
+let split_floor = v(xslice.d2) - v(xslice.d1)
+set split_floor = "$&split_floor"
+alter vc2 dc = $vin_floor_step
+op
+let gain_floor = (v(xslice.d2) - v(xslice.d1) - $split_floor)/v(step)
+set gain_floor = "$&gain_floor"
 
 * inputs at the top of the range
-alter vc1 dc = $&vin_top
-alter vc2 dc = $&vin_top
+alter vc1 dc = $vin_top
+alter vc2 dc = $vin_top
 op
 let id_top = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
 let vsd = v(vdd) - v(xslice.tail)
@@ -72,6 +101,12 @@ if $ok > 0
   echo "tail_four_ut_mv = $&tail_four_ut_mv"
   echo "tail_margin_mv = $&tail_margin_mv"
   echo "tail_current_error_pct = $&tail_current_error_pct"
+  let floor_current_error_pct = ($id_floor/$id_mid - 1)*100
+  let floor_gain_error_pct = ($gain_floor/$gain_mid - 1)*100
+  let preamp_gain = $gain_mid
+  echo "preamp_gain = $&preamp_gain"
+  echo "floor_current_error_pct = $&floor_current_error_pct"
+  echo "floor_gain_error_pct = $&floor_gain_error_pct"
 else
   echo "headroom: invalid operating point, the latch is released or the reference is off"
 end
