@@ -1,9 +1,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kauri.toml
-SIM := build/signoff/kauri.sim
 
-.PHONY: all build typ wake test pytest signoff patterns check-patterns clean
+.PHONY: all setup build typ stretch wake wake12 test pytest signoff patterns check-patterns clean
 
 all: build
 
@@ -11,9 +10,22 @@ include mk/logic.mk
 
 build: cosim gates check-patterns
 
+# python packages of the scripts and tests, so a fresh clone builds
+build: setup
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy klayout pytest
+
+# the specification's case alone; the stretch rows have their own target
 typ: build
-	$(SIGNOFF) sim $(CONFIG) rx --corner typ
-	$(PYTHON) scripts/bitcheck.py show $(SIM).rx/spec/rx/typ/rx.dat
+	$(SIGNOFF) sim $(CONFIG) rx --corner typ --at alpha_pct=4 --at f_mhz=6 --out build/typ
+	$(PYTHON) scripts/bitcheck.py show build/typ/spec/rx/typ_alpha_pct_4*/rx.dat
+
+STRETCH_CORNER ?= typ
+
+stretch: build
+	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=2 --at f_mhz=6 --out build/stretch/alpha2
+	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=8 --at f_mhz=12 --out build/stretch/12mhz
 
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ
