@@ -1,29 +1,70 @@
-kauri-slicer decision threshold of slice b, bisection on the measured bit's duty
+kauri-slicer decision threshold of slice b, successive approximation in one transient
 
 .param f_mhz=6
-.param tper={1e-6/f_mhz} t0=3u tedge=0.1n duty=0.5
-.param rm1={t0} fm1={t0+tper/2} r0={t0+tper} f0={t0+1.5*tper}
-.param r1={t0+2*tper} f1={t0+2*tper+duty*tper} r2={t0+3*tper} f2={t0+3.5*tper}
-.param tread={t0+4*tper-3n}
+.param tper={1e-6/f_mhz} t0=3u tedge=0.1n
+.param span=0.032 tstop={t0+14*tper+5n}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vread read_at 0 {tread}
 
-* phases through kit inverters, the sources give the complement
-* b and a integrate one warm-up bit each, b integrates the measured bit, then b fires at f2
-vint_a int_a_n 0 pwl(0 {vdd} {r0} {vdd} {r0+tedge} 0 {r1} 0 {r1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0)
-vint_b int_b_n 0 pwl(0 {vdd} {rm1} {vdd} {rm1+tedge} 0 {r0} 0 {r0+tedge} {vdd} {r1} {vdd} {r1+tedge} 0 {r2} 0 {r2+tedge} {vdd})
-vsmp_a smp_a_n 0 pwl(0 {vdd} {r0} {vdd} {r0+tedge} 0 {f0} 0 {f0+tedge} {vdd} {r2} {vdd} {r2+tedge} 0 {f2} 0 {f2+tedge} {vdd})
-vsmp_b smp_b_n 0 pwl(0 {vdd} {rm1} {vdd} {rm1+tedge} 0 {fm1} 0 {fm1+tedge} {vdd} {r1} {vdd} {r1+tedge} 0 {f1} 0 {f1+tedge} {vdd})
-vdec_a dec_a_n 0 pwl(0 {vdd} {fm1} {vdd} {fm1+tedge} 0 {f0} 0 {f0+tedge} {vdd} {f1} {vdd} {f1+tedge} 0 {f2} 0 {f2+tedge} {vdd})
-vdec_b dec_b_n 0 pwl(0 {vdd} {rm1} {vdd} {rm1+tedge} 0 {fm1} 0 {fm1+tedge} {vdd} {f0} {vdd} {f0+tedge} 0 {f1} 0 {f1+tedge} {vdd} {f2} {vdd} {f2+tedge} 0)
+* the slices alternate from t0: b integrates the even periods, a the odd ones.
+* the first period of b is a warm-up bit, each of the six later ones a step of
+* the search, decided at the fall of the next period of a and read 3 ns before b starts again
+vint_b int_b_n 0 pulse({vdd} 0 {t0} {tedge} {tedge} {tper-tedge} {2*tper})
+vint_a int_a_n 0 pulse({vdd} 0 {t0+tper} {tedge} {tedge} {tper-tedge} {2*tper})
+vpin_a pin_a 0 pulse(0 {vdd} {t0+tper} {tedge} {tedge} {tper/2-tedge} {2*tper})
+vrise_b rise_b 0 pulse(0 {vdd} {t0} {tedge} {tedge} {0.9*tper-tedge} {2*tper})
+vramp ramp 0 pulse(0 0.95 {t0} {0.95*tper} 10p 0 {tper})
+vrun run 0 pulse(0 1 {t0} {tedge} {tedge} 1 2)
+vwindow_b window_b 0 pulse(0 1 {t0+2*tedge} {tedge} {tedge} {tper-tedge} {2*tper})
+
+* each step's duty is the centre moved by half the previous move, down after
+* a one and up after a zero; a decision held at 0.5 leaves the duty alone
+bduty duty 0 v = 0.5 + 0.5*{span}*(1 - 2*v(h1)) + 0.25*{span}*(1 - 2*v(h2))
++ + 0.125*{span}*(1 - 2*v(h3)) + 0.0625*{span}*(1 - 2*v(h4)) + 0.03125*{span}*(1 - 2*v(h5))
+
+* falling pin edge of b crosses mid-rail at the start of the period plus duty
+* times the period plus half an edge, as in the sources. tanh keeps the edge
+* smooth with the slope of a 0.1 ns ramp: a clamped ramp has corners that no
+* breakpoint marks, and the run stopped on the time step at one
+bpin_b pin_b 0 v = v(rise_b)*0.5*(1 + tanh(max(-20, min(20, ((v(duty) - v(ramp))*{tper} + {tedge/2})*{2/tedge}))))
+
+* phases through kit inverters, the sources give the complement.
+* the latch of a slice is reset at the fall of its own period and fires at
+* the fall of the next one; the switch-over of window_b waits for the rising
+* edges, so both forms agree while it moves
+bsmp_a smp_a_n 0 v = v(vdd) - v(pin_a)
+bsmp_b smp_b_n 0 v = v(vdd) - v(pin_b)
+bdec_b dec_b_n 0 v = v(vdd) - v(run)*(v(vdd) - v(window_b)*(v(vdd) - v(pin_b)) - (1 - v(window_b))*v(pin_a))
+bdec_a dec_a_n 0 v = v(vdd) - v(run)*(v(window_b)*(v(vdd) - v(pin_b)) + (1 - v(window_b))*v(pin_a))
 xint_a int_a int_a_n vdd vss sg13g2_inv_1
 xint_b int_b int_b_n vdd vss sg13g2_inv_1
 xsmp_a smp_a smp_a_n vdd vss sg13g2_inv_1
 xsmp_b smp_b smp_b_n vdd vss sg13g2_inv_1
 xdec_a dec_a dec_a_n vdd vss sg13g2_inv_1
 xdec_b dec_b dec_b_n vdd vss sg13g2_inv_1
+
+* decision of each step held in its own flip-flop, clocked 8 ns before b
+* starts again; a flip-flop starts unknown, which its bridge holds at 0.5.
+* a capacitor held by a behavioural current source stopped the run on the
+* time step at the next falling edge of the pin
+vsample1 sample1 0 pwl(0 0 {t0+4*tper-8n} 0 {t0+4*tper-7.9n} 1 {t0+4*tper-4.1n} 1 {t0+4*tper-4n} 0)
+vsample2 sample2 0 pwl(0 0 {t0+6*tper-8n} 0 {t0+6*tper-7.9n} 1 {t0+6*tper-4.1n} 1 {t0+6*tper-4n} 0)
+vsample3 sample3 0 pwl(0 0 {t0+8*tper-8n} 0 {t0+8*tper-7.9n} 1 {t0+8*tper-4.1n} 1 {t0+8*tper-4n} 0)
+vsample4 sample4 0 pwl(0 0 {t0+10*tper-8n} 0 {t0+10*tper-7.9n} 1 {t0+10*tper-4.1n} 1 {t0+10*tper-4n} 0)
+vsample5 sample5 0 pwl(0 0 {t0+12*tper-8n} 0 {t0+12*tper-7.9n} 1 {t0+12*tper-4.1n} 1 {t0+12*tper-4n} 0)
+adecided [q_b] [decided] decided_bridge
+.model decided_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+asample [sample1 sample2 sample3 sample4 sample5] [clock1 clock2 clock3 clock4 clock5] sample_bridge
+.model sample_bridge adc_bridge in_low=0.5 in_high=0.5
+ahold1 decided clock1 null null held1 null hold
+ahold2 decided clock2 null null held2 null hold
+ahold3 decided clock3 null null held3 null hold
+ahold4 decided clock4 null null held4 null hold
+ahold5 decided clock5 null null held5 null hold
+.model hold d_dff ic=2
+aheld [held1 held2 held3 held4 held5] [h1 h2 h3 h4 h5] held_bridge
+.model held_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
 
 * every block runs from the operating point, the capacitors and the idle source outputs start empty.
 * the first edge comes at 3 us, because at ss_cold the bias still moves for about 1 us after the operating point
@@ -49,71 +90,15 @@ xw_q_b q_b vss cparasitic c=10f
 
 * the operating point with unsteered source outputs converges at ss_cold with klu only
 .options klu
-.tran 5n {tread+1n}
+.tran 5n {tstop}
 
 .control
-save v(q_b) v(c1b) v(c2b) v(read_at) v(vdd)
-
-* shell variables carry the search from one run's plot to the next
-set low = 0.47
-set high = 0.53
-set valid = 1
-
-* bisection, each trial from the operating point
-repeat 5
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam duty = $middle
-  reset
-  run
-  let t = v(read_at)[0]
-  let q_middle = -1
-  meas tran q_middle find v(q_b) at=$&t
-  if q_middle < -0.5
-    set valid = 0
-  end
-  if q_middle > v(vdd)[0]/2
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-
-* an end that no trial moved must still decide its own way
-if $low = 0.47
-  alterparam duty = 0.47
-  reset
-  run
-  let t = v(read_at)[0]
-  let q_low = -1
-  meas tran q_low find v(q_b) at=$&t
-  if q_low < -0.5
-    set valid = 0
-  end
-  if q_low > v(vdd)[0]/2
-    set valid = 0
-  end
-end
-if $high = 0.53
-  alterparam duty = 0.53
-  reset
-  run
-  let t = v(read_at)[0]
-  let q_high = -1
-  meas tran q_high find v(q_b) at=$&t
-  if q_high < -0.5
-    set valid = 0
-  end
-  if q_high < v(vdd)[0]/2
-    set valid = 0
-  end
-end
-
-if $valid > 0
-  let threshold_pct = (($low + $high)/2 - 0.5)*100
-  echo "threshold_pct = $&threshold_pct"
-else
-  echo "no bracket: the bit did not decide zero at duty 0.47 and one at 0.53"
-end
+save v(smp_b_n) v(q_b)
+run
+set wr_singlescale
+set wr_vecnames
+let sample_n = v(smp_b_n)
+let q = v(q_b)
+wrdata threshold.dat sample_n q
 .endc
 .end
