@@ -1,8 +1,10 @@
 kauri-slicer whole receiver decoding the 64-bit pattern
 
+* the pattern starts 2.4 us into the run at every frequency, after 12 preamble
+* bits and 2.3 us after pd release; the slowest wake measured is 1.13 us
 .param alpha_pct=4 f_mhz=6
-.param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
-.param tstop={t0+92*tper}
+.param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0={2.4u-12*tper}
+.param tstop={t0+80*tper}
 
 .include $ROOT/cells/kauri_rx.sp
 .include $ROOT/cells/kauri_pg_cosim.sp
@@ -25,6 +27,10 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
+* tolerance eased from the configuration's 1e-4, which took about twice the
+* time; 10 aF from every node to ground keeps the looser run off the time-step
+* stops that it met without them at ss_cold and ff_hot
+.options reltol=1e-3 cshunt=1e-17
 .tran 1n {tstop}
 
 .control
