@@ -30,6 +30,9 @@ stretch: build
 wake: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner typ
 
+wake12: build
+	$(SIGNOFF) sim $(CONFIG) wake12 --corner ss_cold --out build/wake12
+
 patterns:
 	$(PYTHON) scripts/pattern.py rx benches/pattern.inc
 	$(PYTHON) scripts/pattern.py wake benches/pattern_wake.inc

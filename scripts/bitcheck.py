@@ -199,6 +199,13 @@ def wake(table, vdd, sent=None):
     return max(times), times, late_errors
 
 
+def polarity(table, vdd, sent=None):
+    """Whether the pin carries the wake stream as sent ("pattern") or inverted ("complement")."""
+    sent = pattern.wake_periods() if sent is None else sent
+    _, bits, _ = periods(table, vdd, sent, whole=False)
+    return "pattern" if list(bits) == sent[:len(bits)] else "complement"
+
+
 def release_kinds(table, vdd):
     """Pin state at each pd release: low, high, or edge (a pin edge close after it)."""
     time = table["time"]
@@ -254,7 +261,7 @@ def main(argv):
     paths = argv[2:]
     if not paths:
         names = {"rx": ["rx"], "show": ["rx"], "powerup": ["powerup"],
-                 "wake": ["wake_pattern", "wake_complement"]}[mode]
+                 "wake": ["wake_pattern", "wake_complement", "wake_gates"]}[mode]
         paths = [os.path.join(folder, f"{name}.dat") for name in names]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
@@ -270,15 +277,17 @@ def main(argv):
             return
         every = []
         late = 0
+        covered = {"pattern": set(), "complement": set()}
         for path in paths:
             table = read_table(path, ["time", "drive", "pin", "dclk", "dout", "rdy", "pd"])
-            kinds = release_kinds(table, vdd)
-            if not {"low", "high", "edge"} <= set(kinds):
-                raise TableError(f"{path}: releases with the pin {', '.join(kinds)}; "
-                                 "low, high and edge are needed")
+            covered[polarity(table, vdd)].update(release_kinds(table, vdd))
             _, times, wrong = wake(table, vdd)
             every += times
             late += wrong
+        for stream, kinds in covered.items():
+            if not {"low", "high", "edge"} <= kinds:
+                raise TableError(f"the {stream} is released with the pin {', '.join(sorted(kinds)) or 'never'}; "
+                                 "low, high and edge are needed")
         for index, value in enumerate(every):
             print(f"wake_release{index + 1}_us = {value * 1e6:.4f}")
         print(f"errors_after_rdy = {late}")

@@ -121,12 +121,13 @@ def test_stimulus_that_is_not_the_pattern_fails():
 SLEEP = 0.6e-6
 
 
-def with_releases(releases, good_from, ready_at):
+def with_releases(releases, good_from, ready_at, complement=False):
     """Receiver on the wake stream that decodes wrong until good_from[i] after release i.
 
     rdy rises at ready_at[i] after release i, and pd rises SLEEP before the next release.
     """
-    table = receiver(pattern.wake_periods())
+    bits = pattern.wake_periods()
+    table = receiver([1 - bit for bit in bits] if complement else bits)
     time = table["time"]
     table["pin"] = table["drive"]
     table["pd"] = np.full_like(time, VDD)
@@ -213,39 +214,86 @@ def test_release_kinds():
     assert bitcheck.release_kinds(table, VDD) == ["low", "high", "edge"]
 
 
-def test_wake_command_prints_the_worst_of_both_tables(tmp_path, monkeypatch, capsys):
-    releases = [START + 2.3 * PERIOD, START + 24 * PERIOD - 0.2e-9, START + 45.75 * PERIOD]
-    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
-    write(tmp_path / "wake_pattern.dat", with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
-    write(tmp_path / "wake_complement.dat", with_releases(releases, [1.0e-6, 1.4e-6, 1.0e-6],
-                                                          [1.2e-6, 1.5e-6, 1.2e-6]), names)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+HIGH, EDGE, LOW = 2.3, 24 - 0.2e-9 / PERIOD, 45.75
+NAMES = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
+
+
+def releases_at(*positions):
+    return [START + position * PERIOD for position in positions]
+
+
+def write_wake_tables(folder, slow=None, kinds=None):
+    """Pattern released high and low, complement high, at an edge and low, gate-level pattern at an edge.
+
+    slow names the table and release whose receiver is good only 1.4 us after release.
+    """
+    kinds = kinds or {"wake_pattern": (HIGH, LOW), "wake_complement": (HIGH, EDGE, LOW),
+                      "wake_gates": (EDGE,)}
+    for name, positions in kinds.items():
+        good = [1.4e-6 if (name, index) == slow else 1.0e-6 for index in range(len(positions))]
+        ready = [value + 0.1e-6 for value in good]
+        table = with_releases(releases_at(*positions), good, ready, complement=name == "wake_complement")
+        write(folder / f"{name}.dat", table, NAMES)
+
+
+def run_wake(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     bitcheck.main(["bitcheck.py", "wake"])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_polarity_of_each_stream():
+    table = with_releases(releases_at(HIGH), [1.0e-6], [1.2e-6])
+    assert bitcheck.polarity(table, VDD) == "pattern"
+    table = with_releases(releases_at(HIGH), [1.0e-6], [1.2e-6], complement=True)
+    assert bitcheck.polarity(table, VDD) == "complement"
+
+
+def test_wake_command_prints_the_worst_of_three_tables(tmp_path, monkeypatch, capsys):
+    write_wake_tables(tmp_path, slow=("wake_complement", 1))
+    figures = run_wake(tmp_path, monkeypatch, capsys)
     assert len(figures) == 8
     assert figures["errors_after_rdy"] == "0"
     assert 1.4 < float(figures["wake_us"]) < 1.4 + 1.2 * PERIOD * 1e6
-    assert float(figures["wake_release5_us"]) == float(figures["wake_us"])
+    assert float(figures["wake_release4_us"]) == float(figures["wake_us"])
     assert float(figures["wake_release2_us"]) < 1.0 + 1.2 * PERIOD * 1e6
 
 
-def test_wake_command_needs_every_release_kind(tmp_path, monkeypatch):
-    releases = [START + 2.3 * PERIOD, START + 24.3 * PERIOD, START + 45.75 * PERIOD]
-    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
-    for name in ("wake_pattern.dat", "wake_complement.dat"):
-        write(tmp_path / name, with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit):
-        bitcheck.main(["bitcheck.py", "wake"])
+def test_wake_command_takes_the_worst_in_either_table(tmp_path, monkeypatch, capsys):
+    write_wake_tables(tmp_path, slow=("wake_gates", 0))
+    gates = run_wake(tmp_path, monkeypatch, capsys)
+    write_wake_tables(tmp_path, slow=("wake_pattern", 0))
+    first = run_wake(tmp_path, monkeypatch, capsys)
+    assert float(gates["wake_release6_us"]) == float(gates["wake_us"]) > 1.4
+    assert float(first["wake_release1_us"]) == float(first["wake_us"]) > 1.4
+    assert float(gates["wake_release1_us"]) < 1.4 and float(first["wake_release6_us"]) < 1.4
 
 
-def test_wake_command_fails_on_a_missing_table(tmp_path, monkeypatch):
-    releases = [START + 2.3 * PERIOD, START + 24 * PERIOD - 0.2e-9, START + 45.75 * PERIOD]
-    names = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
-    write(tmp_path / "wake_pattern.dat", with_releases(releases, [1.0e-6] * 3, [1.2e-6] * 3), names)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_wake_command_needs_every_release_kind_of_each_stream(tmp_path, monkeypatch, capsys):
+    write_wake_tables(tmp_path, kinds={"wake_pattern": (HIGH, LOW), "wake_complement": (HIGH, EDGE, LOW),
+                                       "wake_gates": (HIGH,)})
     with pytest.raises(SystemExit):
-        bitcheck.main(["bitcheck.py", "wake"])
+        run_wake(tmp_path, monkeypatch, capsys)
+    write_wake_tables(tmp_path, kinds={"wake_pattern": (HIGH, EDGE, LOW), "wake_complement": (HIGH, LOW),
+                                       "wake_gates": (EDGE,)})
+    with pytest.raises(SystemExit):
+        run_wake(tmp_path, monkeypatch, capsys)
+
+
+def test_wake_command_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
+    write_wake_tables(tmp_path)
+    (tmp_path / "wake_gates.dat").unlink()
+    with pytest.raises(SystemExit):
+        run_wake(tmp_path, monkeypatch, capsys)
+
+
+def test_wake_command_fails_on_an_error_after_rdy(tmp_path, monkeypatch, capsys):
+    write_wake_tables(tmp_path)
+    table = with_releases(releases_at(EDGE), [2.5e-6], [1.0e-6])
+    write(tmp_path / "wake_gates.dat", table, NAMES)
+    figures = run_wake(tmp_path, monkeypatch, capsys)
+    assert int(figures["errors_after_rdy"]) > 0
+    assert float(figures["wake_us"]) > bitcheck.WAKE_LIMIT * 1e6
 
 
 def powering_up(good_from, ready_at, full=4.5e-6):
