@@ -24,19 +24,20 @@ bduty duty 0 v = 0.5 + 0.5*{span}*(1 - 2*v(h1)) + 0.25*{span}*(1 - 2*v(h2))
 + + 0.125*{span}*(1 - 2*v(h3)) + 0.0625*{span}*(1 - 2*v(h4)) + 0.03125*{span}*(1 - 2*v(h5))
 
 * falling pin edge of b crosses mid-rail at the start of the period plus duty
-* times the period plus half an edge, as in the sources. tanh keeps the edge
-* smooth with the slope of a 0.1 ns ramp: a clamped ramp has corners that no
-* breakpoint marks, and the run stopped on the time step at one
+* times the period plus half an edge, as in the sources. tanh gives it the
+* mid-rail slope of a 0.1 ns ramp without corners, which no breakpoint marks
 bpin_b pin_b 0 v = v(rise_b)*0.5*(1 + tanh(max(-20, min(20, ((v(duty) - v(ramp))*{tper} + {tedge/2})*{2/tedge}))))
 
 * phases through kit inverters, the sources give the complement.
 * the latch of a slice is reset at the fall of its own period and fires at
 * the fall of the next one; the switch-over of window_b waits for the rising
 * edges, so both forms agree while it moves
-bsmp_a smp_a_n 0 v = v(vdd) - v(pin_a)
+vsmp_a smp_a_n 0 pulse({vdd} 0 {t0+tper} {tedge} {tedge} {tper/2-tedge} {2*tper})
 bsmp_b smp_b_n 0 v = v(vdd) - v(pin_b)
 bdec_b dec_b_n 0 v = v(vdd) - v(run)*(v(vdd) - v(window_b)*(v(vdd) - v(pin_b)) - (1 - v(window_b))*v(pin_a))
-bdec_a dec_a_n 0 v = v(vdd) - v(run)*(v(window_b)*(v(vdd) - v(pin_b)) + (1 - v(window_b))*v(pin_a))
+* dec_a is the complement of dec_b once run is up. fewer behavioural sources at
+* the inverter inputs let the operating point converge at ss_cold
+edec_a dec_a_n 0 poly(2) dec_b_n 0 run 0 {2*vdd} -1 {-vdd}
 xint_a int_a int_a_n vdd vss sg13g2_inv_1
 xint_b int_b int_b_n vdd vss sg13g2_inv_1
 xsmp_a smp_a smp_a_n vdd vss sg13g2_inv_1
@@ -44,33 +45,38 @@ xsmp_b smp_b smp_b_n vdd vss sg13g2_inv_1
 xdec_a dec_a dec_a_n vdd vss sg13g2_inv_1
 xdec_b dec_b dec_b_n vdd vss sg13g2_inv_1
 
-* decision of each step held in its own flip-flop, clocked 8 ns before b
-* starts again; a flip-flop starts unknown, which its bridge holds at 0.5.
-* a capacitor held by a behavioural current source stopped the run on the
-* time step at the next falling edge of the pin
+* decision of each step held on its own capacitor, sampled from 8 ns to 4 ns
+* before b starts again, as q_b over the supply. a held value of 0.5 leaves
+* the duty alone. a steep function of q_b in place of the plain ratio stopped
+* the run on the time step as the latch reset; flip-flops and bridges in its
+* place made the operating point fail at ss_cold
 vsample1 sample1 0 pwl(0 0 {t0+4*tper-8n} 0 {t0+4*tper-7.9n} 1 {t0+4*tper-4.1n} 1 {t0+4*tper-4n} 0)
 vsample2 sample2 0 pwl(0 0 {t0+6*tper-8n} 0 {t0+6*tper-7.9n} 1 {t0+6*tper-4.1n} 1 {t0+6*tper-4n} 0)
 vsample3 sample3 0 pwl(0 0 {t0+8*tper-8n} 0 {t0+8*tper-7.9n} 1 {t0+8*tper-4.1n} 1 {t0+8*tper-4n} 0)
 vsample4 sample4 0 pwl(0 0 {t0+10*tper-8n} 0 {t0+10*tper-7.9n} 1 {t0+10*tper-4.1n} 1 {t0+10*tper-4n} 0)
 vsample5 sample5 0 pwl(0 0 {t0+12*tper-8n} 0 {t0+12*tper-7.9n} 1 {t0+12*tper-4.1n} 1 {t0+12*tper-4n} 0)
-adecided [q_b] [decided] decided_bridge
-.model decided_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
-asample [sample1 sample2 sample3 sample4 sample5] [clock1 clock2 clock3 clock4 clock5] sample_bridge
-.model sample_bridge adc_bridge in_low=0.5 in_high=0.5
-ahold1 decided clock1 null null held1 null hold
-ahold2 decided clock2 null null held2 null hold
-ahold3 decided clock3 null null held3 null hold
-ahold4 decided clock4 null null held4 null hold
-ahold5 decided clock5 null null held5 null hold
-.model hold d_dff ic=2
-aheld [held1 held2 held3 held4 held5] [h1 h2 h3 h4 h5] held_bridge
-.model held_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+bhold1 h1 0 i = 1e-2*v(sample1)*(v(h1) - v(q_b)/v(vdd))
+bhold2 h2 0 i = 1e-2*v(sample2)*(v(h2) - v(q_b)/v(vdd))
+bhold3 h3 0 i = 1e-2*v(sample3)*(v(h3) - v(q_b)/v(vdd))
+bhold4 h4 0 i = 1e-2*v(sample4)*(v(h4) - v(q_b)/v(vdd))
+bhold5 h5 0 i = 1e-2*v(sample5)*(v(h5) - v(q_b)/v(vdd))
+ch1 h1 0 1p
+ch2 h2 0 1p
+ch3 h3 0 1p
+ch4 h4 0 1p
+ch5 h5 0 1p
+rh1 h1 0 1e12
+rh2 h2 0 1e12
+rh3 h3 0 1e12
+rh4 h4 0 1e12
+rh5 h5 0 1e12
 
 * every block runs from the operating point, the capacitors and the idle source outputs start empty.
 * the first edge comes at 3 us, because at ss_cold the bias still moves for about 1 us after the operating point
 vpd pd_n 0 {vdd}
 xpd pd pd_n vdd vss sg13g2_inv_1
 .ic v(c1a)=0 v(c1b)=0 v(c2a)=0 v(c2b)=0 v(xsrc.dump)=0 v(xsrc.out1)=0 v(xsrc.out2)=0
+.ic v(h1)=0.5 v(h2)=0.5 v(h3)=0.5 v(h4)=0.5 v(h5)=0.5
 
 xref pd ib_src ib_cmp_a ib_cmp_b bgood vdd vss kauri_ref
 xsrc ib_src pd int_a int_b smp_a smp_b c1a c1b c2a c2b vdd vss kauri_src

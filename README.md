@@ -74,15 +74,19 @@ On a fresh machine with the tools below:
     make typ     # whole receiver at typical: sent and decoded bits side by side
     make test    # what CI runs: build, Python tests, then signoff run
 
+`make build`, which both need, first installs the Python packages that the
+scripts and tests use (`make setup`). `make typ` runs the specification's case
+alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical.
+`make stretch` runs the two stretch cases (2 % at 6 MHz, 8 % at 12 MHz) at
+typical, or at the corner given by `STRETCH_CORNER`.
+
 `make wake` prints the time from pd release to the first bit of the unbroken
-run of correct bits. `make logic-reset` runs the phase generator's reset tests
+run of correct bits, and `make wake12` the same at 12 MHz and ss_cold, a bench
+that no row reads. `make logic-reset` runs the phase generator's reset tests
 in Icarus.
 
-CI (`.ci/run`) installs the Python packages it uses, runs `make test` with an
-empty HOME and prints the pending list. The CI run above took 70 minutes
-(4190 s) on 8 cores, against an aim of 30 minutes; the four wake runs, about
-45 minutes each, set most of it. It ended in SIGNOFF OPEN: every row that
-failed stands in `signoff/pending`, and the planted fault was caught.
+CI (`.ci/run`) runs `make test` with an empty HOME, then prints the pending
+list, the wall time and the CPU time of the run in core-minutes.
 
 ## Tools
 
