@@ -32,14 +32,14 @@ crdy rdy 0 20f
 .tran 1n {tstop} uic
 
 .control
-* slice latches, phase outputs, schmitt trigger and edge detector.
+* slice latches, phase outputs, schmitt trigger, edge detector and the two switched rails.
 * the flip-flops of the phase generator are judged by the generated probe pg_latch_worst
 set nodes = ( xrx.xanalog.xslice_a.xa xrx.xanalog.xslice_a.xb xrx.xanalog.xslice_a.qi xrx.xanalog.xslice_a.qbar
 + xrx.xanalog.xslice_b.xa xrx.xanalog.xslice_b.xb xrx.xanalog.xslice_b.qi xrx.xanalog.xslice_b.qbar
 + xrx.int_a xrx.int_b xrx.smp_a xrx.smp_b xrx.dec_a xrx.dec_b dout rdy
 + xrx.xanalog.xst.pdb xrx.xanalog.xst.x xrx.xanalog.xst.y xrx.xanalog.xst.sa xrx.xanalog.xst.d1
 + xrx.xanalog.xst.d2 xrx.xanalog.xst.d3 xrx.xanalog.xst.d4 xrx.xanalog.xst.yb xrx.xanalog.xst.d4b
-+ xrx.xanalog.xst.z xrx.s xrx.ck )
++ xrx.xanalog.xst.z xrx.xanalog.xst.vsw xrx.s xrx.ck xrx.vlogic dclk )
 save vdd#branch v(vdd) v(window_start) v(window_stop) v(pg_latch_worst)
 foreach node $nodes
   save v($node)

@@ -11,11 +11,11 @@ xft vsn pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 xm1 vgp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; 4 unit fingers, weak inversion at 1.2 uA
 xm2 vd2 vgp vr vdd sg13_lv_pmos w=160u l=1u ng=32 ad=30.4p as=31.9p pd=172.16u ps=182.76u  ; 32 unit fingers for a = 8
 xr vdd vr vss rppd w=1u l=230u  ; sets 1.2 uA at typ
-xs2 vbn pdb vd2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 27 mV drop at most, leaks 1 nA at ff_hot when off
+xs2 vbn pdb vd2 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; wide, so the loop keeps its current down to a low supply
 
 * strong-inversion mirror
 xm3 vdn vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; strong inversion at 1.2 uA, long for output resistance
-xs3 vbn pdb vdn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; outside the gate loop, stops the diode draining vsn in power-down
+xs3 vbn pdb vdn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; outside the gate loop, stops the diode draining vsn in power-down, wide as xs2
 xm4 vgp vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3
 
 * outputs
@@ -38,12 +38,57 @@ xcs sx vss cap_cmim w=7u l=7u  ; holds the kick through the charge that vd2 dump
 xk1 vgp bgb kick vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; long and narrow for a gentle kick
 xk2 kick pdb vsn vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; minimum size
 
-* bgood
+* branch current up
 xi1p sxb sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; long, sx moves slowly
 xi1n sxb sx vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; long, sx moves slowly
 xi2p bgb sxb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum drive
 xi2n bgb sxb vsn vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; minimum drive
-xi3p bgood bgb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long for low leakage in power-down
-xi3n bgood bgb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
+
+* replica bias, made as the source makes its own
+xo4 gr vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3 into the replica diode
+xo5 bcr vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3 into the cascode bias
+xdu xd gr vdd vdd sg13_lv_pmos w=5u l=3u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit mirror device
+xdc gr bcr xd vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit cascode
+xbc bcr bcr vdd vdd sg13_lv_pmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; the source's cascode bias diode
+xcgr gr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; replica mirror off in power-down
+xcbc bcr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; replica cascode off in power-down
+
+* replica of one source output unit, drain at the top of c2's range
+xru xu gr vdd vdd sg13_lv_pmos w=5u l=3u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit mirror device
+xrc rd bcr xu vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit cascode
+xrt rd vss vss rppd w=0.5u l=813u  ; full unit current gives c2's end at +4 %, 6 MHz, with resistors and capacitors both low
+
+* level for 85 % of the reference current
+xlu rl vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; copy of xm1
+xlt rl vss vss rppd w=0.5u l=691u  ; 0.85 of xrt
+
+* replica against the level
+xch ch pd vdd vdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; off in power-down, long for low leakage
+xca na rd ch vdd sg13_lv_pmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long, a fraction of a microampere
+xcb full rl ch vdd sg13_lv_pmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; matched to xca
+xna na na vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; mirror load
+xnb full na vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; mirror load
+xcf full pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; low in power-down
+xfp short full vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; long, full moves slowly
+xfn short full vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; minimum length leaks least with short high in power-down
+
+* loop headroom, the second branch again with twice its resistor drop
+xhp hp vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; copy of xm1
+xhr hp hr vss rppd w=1u l=460u  ; twice xr
+xh2 hb pdb hr vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; a quarter of xs2, so the replica runs out of gate drive first
+xh3 hb pdb hn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; a quarter of xs3
+xhm hn hb vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as xm3
+xhc starved hb vsn vss sg13_lv_nmos w=1u l=10.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.295 of xhm by length
+xhu starved vgp vdd vdd sg13_lv_pmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; one finger of xm1, so starved is low above 85 % of the current
+xhb hb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; replica gate low in power-down
+xhs starved pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; starved high in power-down
+
+* bgood once the branch is up, the loop has headroom and the replica is full
+xg1p bg1 bgb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg2p bg2 starved bg1 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg3p bgood short bg2 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg1n bgood bgb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
+xg2n bgood starved vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
+xg3n bgood short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
 
 .ends kauri_ref
