@@ -23,7 +23,7 @@ xpd pd pd_n vdd vss sg13g2_inv_1
 * reference, unused outputs on diode loads
 xref pd ib_src ib_cmp_a ib_cmp_b bgood vdd vss kauri_ref
 xld_src ib_src ib_src vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u
+xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
 

@@ -36,7 +36,7 @@ xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps
 * one capacitor unit with its input device and reset switch
 .subckt kauri_slice_unit top drain tail rst vss
 xc top vss cap_cmim w=25.77u l=25.77u  ; 1 pF
-xin drain top tail tail sg13_lv_pmos w=96u l=0.5u ng=24 ad=16.32p as=17.68p pd=104.16u ps=112.84u  ; deep weak inversion, so 0.65 V inputs fit at 1.08 V; 4 um fingers, because the model gives a single finger over about 10 um less current than a narrow one
+xin drain top tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 0.8 uA in weak inversion, 4 um2 for about 1.1 mV sigma
 xrst top rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears 1 pF in a few ns
 .ends kauri_slice_unit
 
@@ -58,9 +58,9 @@ xidec dec decn vdd vss kauri_slice_inv
 xlen decn pd len vdd vss kauri_slice_nor2
 
 * tail bias, 1.2 uA in, 2.4 uA out
-xbd ib ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; weak inversion, so the tail saturates within 4 U_T
-xt1 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; tail, two diode units
-xt2 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; tail, two diode units
+xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; weak inversion, small saturation voltage
+xt1 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
+xt2 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
 xcib ib pdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; tail off in power-down
 
 * capacitors, two units on c1 and one on c2
