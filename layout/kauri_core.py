@@ -270,7 +270,7 @@ class Stack:
                 continue
             if entry == 'end':
                 if pending is not None:
-                    self.add_channel(pending, set(), first)
+                    self.add_channel(pending, [], first)
                 break
             # trial drawing for the row's extent and pins
             trial = Drawing(pya.Layout(), 'trial', drawing.devices.values(), [])
@@ -278,8 +278,7 @@ class Stack:
             entry(trial, 0.0)
             box = trial.cell.dbbox()
             if pending is not None:
-                above = {pin[0] for pin in trial.pins if pin[3] == 'down'}
-                y = self.add_channel(pending, above, first) - box.bottom
+                y = self.add_channel(pending, [pin for pin in trial.pins if pin[3] == 'down'], first) - box.bottom
                 pending = None
             drawing.row += 1
             first = False
@@ -287,12 +286,33 @@ class Stack:
             y = y + box.top
         return y
 
-    def add_channel(self, y, above, first):
+    def add_channel(self, y, above_pins, first):
+        """Tracks low to high: nets of the row below only, nets of both rows, nets of the row above only.
+
+        A stub rising to a track must not cross one falling from the row above at nearly the same x,
+        so the shared nets are ordered with every such rising net under the falling one.
+        """
         drawing = self.drawing
-        below = set() if first else {pin[0] for pin in drawing.pins if pin[3] == 'up' and pin[4] == drawing.row}
+        below_pins = [] if first else [pin for pin in drawing.pins if pin[3] == 'up' and pin[4] == drawing.row]
+        below = {pin[0] for pin in below_pins}
+        above = {pin[0] for pin in above_pins}
+        both = below & above
+        under = {net: set() for net in both}
+        for rising in below_pins:
+            for falling in above_pins:
+                if rising[0] != falling[0] and rising[0] in both and falling[0] in both \
+                        and abs(rising[1] - falling[1]) <= 0.42:
+                    under[falling[0]].add(rising[0])
+        ordered = []
+        while under:
+            ready = sorted(net for net, nets in under.items() if not nets - set(ordered))
+            if not ready:
+                raise SystemExit(f'{drawing.cell.name}: no track order for {sorted(under)} near y {y:.2f}')
+            ordered.append(ready[0])
+            del under[ready[0]]
         tracks = {}
         track_y = y + 0.6
-        for net in sorted(below - above) + sorted(below & above) + sorted(above - below):
+        for net in sorted(below - above) + ordered + sorted(above - below):
             tracks[net] = track_y
             track_y += TRACK
         self.channels.append((y, track_y + 0.1, tracks, drawing.row if not first else -1, drawing.row + 1))
@@ -323,7 +343,7 @@ def draw_routes(drawing, stacks, x_limits):
             low1, high1 = sorted((y, ty))
             low2, high2 = sorted((other[2], other[3]))
             if low1 < high2 + 0.25 and low2 < high1 + 0.25:
-                raise SystemExit(f'{drawing.cell.name}: stubs of {net} and {other[0]} meet near ({x:.2f}, {ty:.2f})')
+                raise SystemExit(f'{drawing.cell.name}: stubs of {net} and {other[0]} meet near ({x:.3f}, {y:.2f}..{ty:.2f}) ({other[1]:.3f}, {other[2]:.2f}..{other[3]:.2f})')
 
     placed = []
     for net, x, y, ty, direction in stubs:
@@ -527,6 +547,148 @@ def build_slice(layout, schematic):
     return drawing, centres, width
 
 
+def draw_switch(drawing, prefix, cx, y, top):
+    """One steering switch whose cap side rises straight to the cell edge on TopMetal1."""
+    x_n = cx - 1.2 - 0.81
+    x_p = cx + 1.2
+    drawing.tap('ptap1', x_n - 1.6, y, 'vss', 'down')
+    drawing.mos(prefix + '.xn', x_n, y, gate='bot', sd='bot', swap=True, jog=0.5, custom=('s',))
+    drawing.mos(prefix + '.xp', x_p, y, gate='bot', sd='bot', jog=-0.5, custom=('s',))
+    drawing.tap('ntap1', x_p + 1.6, y, 'vdd', 'down')
+    drawing.box('nwell', x_p - 0.4, y - 0.4, x_p + 2.9, y + 1.4)
+    w = drawing.devices[prefix + '.xn'].w
+    drawing.box('m1', cx - 1.43, y + w - 0.2, cx + 1.43, y + w + 0.15)
+    stack_y = y + w + 1.0
+    drawing.box('m1', cx - 0.2, y + w, cx + 0.2, stack_y)
+    drawing.stack(cx, stack_y, 'm1', 'tm1')
+    drawing.box('tm1', cx - TM_WIDTH / 2, stack_y - 1.0, cx + TM_WIDTH / 2, top)
+
+
+def draw_small_cap(drawing, name, x, y, direction):
+    """A cap_cmim whose plates come down to Metal2 on either side: top plate right, bottom plate left."""
+    device = drawing.cap(name, x, y)
+    top_net, bottom_net = device.nets
+    middle = y + device.l / 2
+    right = x + device.w + 0.6
+    drawing.box('tm1', x + device.w - 2.0, middle - 1.0, right + 2.6, middle + 1.0)
+    drawing.stack(right + 1.6, middle, 'm2', 'tm1')
+    drawing.pin(top_net, right + 1.6, middle, direction, via1=False)
+    drawing.box('m5', x - 2.6, middle - 1.0, x - 0.5, middle + 1.0)
+    drawing.stack(x - 1.6, middle, 'm2', 'm5')
+    drawing.pin(bottom_net, x - 1.6, middle, direction, via1=False)
+
+
+def build_src(layout, schematic, centres, slice_width):
+    subckts = read_netlist(schematic)
+    devices = list(flatten(subckts, 'kauri_src'))
+    ports = subckts['kauri_src'][0]
+    drawing = Drawing(layout, 'kauri_src', devices, ports)
+    switches = [('xs1a1', centres[1]), ('xs2a', centres[2]), ('xs1a2', centres[3]),
+                ('xs1b1', slice_width + centres[1]), ('xs2b', slice_width + centres[2]),
+                ('xs1b2', slice_width + centres[3])]
+    dump_x = 2 * slice_width + centres[0]
+    switches.append(('xs2d', dump_x))
+    middle = slice_width
+    edge = {}
+
+    # mirror array, outputs 1 (A) and 2 (B) as A B B A over B A A B, cascodes above their units
+    unit = drawing.devices['xu1a.xm']
+    cascode = drawing.devices['xc1a.xm']
+    dummies = [drawing.dummy(f'xdu{k}', 'sg13_lv_pmos', unit.w, unit.l, 'vdd') for k in range(3)]
+    dummy_cascodes = [drawing.dummy(f'xdc{k}', 'sg13_lv_pmos', cascode.w, cascode.l, 'vdd') for k in range(3)]
+    pitch = unit.l + 0.68 + 0.9
+    array_x = middle - 3 * pitch
+
+    def array_row(names):
+        def row(dr, y):
+            dr.tap('ntap1', array_x - 2.2, y, 'vdd', 'up')
+            for k, name in enumerate(names):
+                width = dr.width(name)
+                dr.mos(name, array_x + k * pitch + (pitch - 0.9 - width) / 2, y, gate='bot')
+            dr.tap('ntap1', array_x + 6 * pitch + 0.4, y, 'vdd', 'up')
+            dr.box('nwell', array_x - 2.6, y - 0.4, array_x + 6 * pitch + 1.8, y + unit.w + 0.4)
+        return row
+
+    unit_row_1 = array_row(['xui.xm', 'xu1a.xm', 'xu2a.xm', 'xu2b.xm', 'xu1b.xm', 'xub.xm'])
+    cascode_row_1 = array_row(['xci.xm', 'xc1a.xm', 'xc2a.xm', 'xc2b.xm', 'xc1b.xm', dummy_cascodes[0]])
+    unit_row_2 = array_row([dummies[0], 'xu2c.xm', 'xu1c.xm', 'xu1d.xm', 'xu2d.xm', dummies[1]])
+    cascode_row_2 = array_row([dummy_cascodes[1], 'xc2c.xm', 'xc1c.xm', 'xc1d.xm', 'xc2d.xm', dummy_cascodes[2]])
+
+    # drivers and bias, pmos above nmos on one gate net
+    gates = ['xipd', ('xn1a', 2), 'xe1a', 'xp1a', ('xn1b', 2), 'xe1b', 'xp1b', 'tap', ('xreq', 2),
+             ('xn2a', 2), 'xe2a', 'xp2a', ('xn2b', 2), 'xe2b', 'xp2b', 'tap', ('xn2d', 3), 'xe2d', 'xp2d',
+             ('xrq', 2), ('xrp', 2), 'xrd', 'tap']
+    columns = []
+    for gate in gates:
+        if gate == 'tap':
+            columns.append('tap')
+        elif isinstance(gate, str):
+            columns.append((gate + '.xp', gate + '.xn'))
+        else:
+            columns += [(f'{gate[0]}.xp{c}', f'{gate[0]}.xn{c}') for c in 'abc'[:gate[1]]]
+    logic_x = middle - 25.0
+    bias_x = logic_x - 22.0
+
+    def logic_row(dr, y, which):
+        x = logic_x
+        for column in columns:
+            if column == 'tap':
+                kind, net = ('ntap1', 'vdd') if which == 0 else ('ptap1', 'vss')
+                dr.tap(kind, x + 0.4, y, net, 'up' if which == 0 else 'down')
+                x += 2.2
+                continue
+            name = column[which]
+            widest = max(dr.width(n) for n in column)
+            dr.mos(name, x + (widest - dr.width(name)) / 2, y, gate='bot' if which == 0 else 'top')
+            x += widest + 0.7
+        return x
+
+    def row_nmos(dr, y):
+        place_row(dr, y, [('ptap1', {'net': 'vss'}), 'xclamp_nb', 'xnd', 'xnb', ('ptap1', {'net': 'vss'})],
+                  bias_x, gate='top')
+        logic_row(dr, y, 1)
+
+    def row_pmos(dr, y):
+        place_row(dr, y, [('ntap1', {'net': 'vdd'}), 'xclamp_ib', 'xclamp_bc', 'xpb', ('ntap1', {'net': 'vdd'})],
+                  bias_x, gate='bot')
+        x = logic_row(dr, y, 0)
+        dr.box('nwell', bias_x - 0.3, y - 0.4, x + 0.3, y + 1.6)
+        draw_small_cap(dr, 'xfbc', x + 4.0, y, 'down')
+
+    def row_switches(dr, y):
+        top = y + 4.5
+        for name, cx in switches:
+            draw_switch(dr, name, cx, y, top)
+        if dr is drawing:
+            edge['top'] = top
+
+    main = Stack(drawing, None)
+    main.build(0.0, ['channel', row_nmos, 'channel', row_pmos, 'channel', unit_row_2, 'channel', cascode_row_2,
+                     'channel', unit_row_1, 'channel', cascode_row_1, 'channel', row_switches])
+    top = edge['top']
+
+    # dump unit beside the slices, drawn as a c2 unit whose stub meets the dump switch's wire
+    def row_dump(dr, y):
+        cap_y = draw_unit(dr, dump_x, y, 'xcdump', 'xdin', 'xrst')
+        tab_x = dump_x - 25.77 / 2 - 2.0
+        dr.box('m5', tab_x - 0.8, cap_y + 10.0, tab_x + 1.4, cap_y + 12.0)
+        dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
+        dr.pin('vss', tab_x, cap_y + 11.0, 'up', via1=False)
+
+    dump = Stack(drawing, None)
+    dump.build(top + STUB + 30.0, [row_dump, 'channel'])
+    drawing.check_complete()
+    box = drawing.cell.dbbox()
+    labelled = draw_routes(drawing, [main, dump], (box.left + 1.0, box.right - 1.0))
+    for name, cx in switches[:-1]:
+        net = drawing.devices[name + '.xn'].nets[2]
+        drawing.label('tm1', net, cx, top - 0.5)
+    missing = set(ports) - labelled - {'c1a', 'c1b', 'c2a', 'c2b'}
+    if missing:
+        raise SystemExit(f'kauri_src: ports without a track: {missing}')
+    return drawing, top
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else 'build/layout'
     os.makedirs(out, exist_ok=True)
@@ -534,6 +696,12 @@ def main():
     layout.dbu = 0.001
     slice_drawing, centres, slice_width = build_slice(layout, 'cells/kauri_slice.sp')
     write(layout, slice_drawing.cell, f'{out}/kauri_slice.gds')
+    src_drawing, src_top = build_src(layout, 'cells/kauri_src.sp', centres, slice_width)
+    write(layout, src_drawing.cell, f'{out}/kauri_src.gds')
+    core = layout.create_cell('kauri_core')
+    core.insert(pya.DCellInstArray(src_drawing.cell.cell_index(), pya.DTrans()))
+    core.insert(pya.DCellInstArray(slice_drawing.cell.cell_index(), pya.DTrans(pya.DVector(0, src_top))))
+    write(layout, core, f'{out}/kauri_core.gds')
 
 
 def write(layout, cell, path):
