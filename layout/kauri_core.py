@@ -48,7 +48,7 @@ PIN_TEXT = {'m1': 8, 'm2': 10, 'm3': 30, 'm4': 50, 'm5': 67, 'tm1': 126, 'tm2': 
 
 TRACK = 0.5           # pitch of channel tracks and spines
 WIRE = 0.2            # width of thin-metal wires
-CAP_PITCH = 26.97     # cap_cmim units abut on their Metal5 bottom plates
+CAP_PITCH = 30.5      # room for a grounded TopMetal1 shield between neighbouring plates
 STUB = 3.0            # top plate to the cell edge, the same for every c1, c2 and dump unit
 TM_WIDTH = 2.0
 
@@ -405,6 +405,19 @@ def draw_routes(drawing, stacks, x_limits):
     return labelled
 
 
+def draw_shield(drawing, x, cap_y, length):
+    """A grounded TopMetal1 strip between two plates, open where the c1 joining wire crosses it.
+
+    Every plate then sees ground on both sides, so c1 keeps exactly twice c2's load to ground
+    instead of C1 alone coupling laterally to the grounded end dummies.
+    """
+    middle = cap_y + length / 2
+    for low, high in ((cap_y + 0.285, middle - 2.5), (middle + 2.5, cap_y + length - 0.285)):
+        drawing.box('tm1', x - 0.82, low, x + 0.82, high)
+        for via_y in (low + 1.0, high - 1.0):
+            drawing.square('tv1', x, via_y, VIAS['tv1'])
+
+
 def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False):
     """One capacitor unit: cap_cmim below, its input PMOS and reset switch above, baseline y.
 
@@ -467,8 +480,11 @@ def build_slice(layout, schematic):
     def row_units(dr, y):
         for k, prefix in enumerate(unit_names):
             draw_unit(dr, centres[k], y, prefix + '.xc', prefix + '.xin', prefix + '.xrst', dummy=k in (0, 4))
-        # bottom plates to vss at the left end
+        # bottom plates joined into one ground plane, shields between the plates
         cap_y = y - 30.0
+        dr.box('m5', centres[0] - 25.77 / 2 - 0.6, cap_y - 0.6, centres[-1] + 25.77 / 2 + 0.6, cap_y + 26.37)
+        for k in range(4):
+            draw_shield(dr, (centres[k] + centres[k + 1]) / 2, cap_y, 25.77)
         tab_x = margin - 2.0
         dr.box('m5', tab_x - 0.8, cap_y + 10.0, margin + 0.1, cap_y + 12.0)
         dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
@@ -670,6 +686,10 @@ def build_src(layout, schematic, centres, slice_width):
     # dump unit beside the slices, drawn as a c2 unit whose stub meets the dump switch's wire
     def row_dump(dr, y):
         cap_y = draw_unit(dr, dump_x, y, 'xcdump', 'xdin', 'xrst')
+        for side in (-1, 1):
+            dr.box('m5', dump_x + side * 25.77 / 2, cap_y - 0.6, dump_x + side * CAP_PITCH / 2 + side * 1.5,
+                   cap_y + 26.37)
+            draw_shield(dr, dump_x + side * CAP_PITCH / 2, cap_y, 25.77)
         tab_x = dump_x - 25.77 / 2 - 2.0
         dr.box('m5', tab_x - 0.8, cap_y + 10.0, tab_x + 1.4, cap_y + 12.0)
         dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
