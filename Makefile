@@ -8,8 +8,9 @@ SIM := build/signoff/kauri.sim
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
 
-build: cosim gates check-patterns
+build: cosim gates check-patterns layout-gds
 
 typ: build
 	$(SIGNOFF) sim $(CONFIG) rx --corner typ

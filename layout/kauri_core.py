@@ -315,7 +315,8 @@ class Stack:
         for net in sorted(below - above) + ordered + sorted(above - below):
             tracks[net] = track_y
             track_y += TRACK
-        self.channels.append((y, track_y + 0.1, tracks, drawing.row if not first else -1, drawing.row + 1))
+        self.channels.append((y, track_y + 0.1, tracks, drawing.row if not first else -1, drawing.row + 1,
+                              self.x_range))
         return track_y + 0.1
 
 
@@ -361,8 +362,12 @@ def draw_routes(drawing, stacks, x_limits):
 
     # spines for nets in more than one channel
     by_net = {}
+    allowed = {}
     for (key, net), (channel, xs) in spans.items():
         by_net.setdefault(net, []).append((channel[2][net], xs))
+        if channel[5]:
+            low, high = allowed.get(net, (-1e9, 1e9))
+            allowed[net] = (max(low, channel[5][0]), min(high, channel[5][1]))
     spines = {}
     columns = {}
     low_x, high_x = x_limits
@@ -374,7 +379,9 @@ def draw_routes(drawing, stacks, x_limits):
         y_high = max(t for t, _ in tracks) + 0.6
         xs = sorted(x for _, xs in tracks for x in xs)
         want = xs[len(xs) // 2]
-        candidates = sorted(range(int(low_x / TRACK) + 1, int(high_x / TRACK)), key=lambda k: abs(k * TRACK - want))
+        first, last = allowed.get(net, (low_x, high_x))
+        first, last = max(first, low_x), min(last, high_x)
+        candidates = sorted(range(int(first / TRACK) + 1, int(last / TRACK)), key=lambda k: abs(k * TRACK - want))
         for k in candidates:
             cx = k * TRACK
             if any(lo < y_high and y_low < hi for lo, hi in columns.get(k, [])):
@@ -542,7 +549,7 @@ def build_slice(layout, schematic):
         x = logic_row(dr, y, 0)
         dr.box('nwell', x_analog - 1.8, y - 0.4, x + 0.3, y + 8.4)
 
-    stack = Stack(drawing, (0, 0))
+    stack = Stack(drawing, None)
     top = stack.build(y_units, [row_units, 'channel', row_loads, 'channel', row_nmos, 'channel', row_pmos,
                                 'channel'])
     drawing.check_complete()
@@ -695,7 +702,7 @@ def build_src(layout, schematic, centres, slice_width):
         dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
         dr.pin('vss', tab_x, cap_y + 11.0, 'up', via1=False)
 
-    dump = Stack(drawing, None)
+    dump = Stack(drawing, (2 * slice_width + 1.0, dump_x + CAP_PITCH))
     dump.build(top + STUB + 30.0, [row_dump, 'channel'])
     drawing.check_complete()
     box = drawing.cell.dbbox()
