@@ -1,0 +1,26 @@
+End dummies loaded C1 alone
+===========================
+
+In the first drawn slice the five capacitor plates sat 1.77 um apart, with the
+Metal5 bottom plates abutting. The extracted netlist (`signoff run` on a
+scratch configuration, pex only) gave c1 18.05 fF of wiring to vss against
+5.92 fF on c2, where the threshold needs exactly twice.
+
+Cause
+-----
+
+Each C1 plate has a grounded end dummy on one side and C2 on the other, while
+C2 has C1 on both sides. The lateral coupling of C2 therefore lands on c1,
+which cancels at V_C1 = V_C2, but that of each C1 plate lands partly on vss.
+
+Fix
+---
+
+The plates are now 30.5 um apart on one joined Metal5 plane, with a grounded
+TopMetal1 strip between every two plates, open where the c1 joining wire
+crosses. Every active plate sees ground on both sides. The extraction then gave
+c1 21.91 fF and c2 9.26 fF to vss, so c1 still carries 3.4 fF more than twice
+c2. A trial extraction without the joining wire gave 9.58 fF for one C1 unit
+against 9.26 fF for C2, so about 2.7 fF of the rest comes from the joining
+wire's fringe where it crosses the gaps between plates. That remainder is not
+removed yet.
