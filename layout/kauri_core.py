@@ -413,16 +413,14 @@ def draw_routes(drawing, stacks, x_limits):
 
 
 def draw_shield(drawing, x, cap_y, length):
-    """A grounded TopMetal1 strip between two plates, open where the c1 joining wire crosses it.
+    """A grounded TopMetal1 strip between two plates.
 
     Every plate then sees ground on both sides, so c1 keeps exactly twice c2's load to ground
     instead of C1 alone coupling laterally to the grounded end dummies.
     """
-    middle = cap_y + length / 2
-    for low, high in ((cap_y + 0.285, middle - 2.5), (middle + 2.5, cap_y + length - 0.285)):
-        drawing.box('tm1', x - 0.82, low, x + 0.82, high)
-        for via_y in (low + 1.0, high - 1.0):
-            drawing.square('tv1', x, via_y, VIAS['tv1'])
+    drawing.box('tm1', x - 0.82, cap_y + 0.285, x + 0.82, cap_y + length - 0.285)
+    for via_y in (cap_y + 1.5, cap_y + length / 2, cap_y + length - 1.5):
+        drawing.square('tv1', x, via_y, VIAS['tv1'])
 
 
 def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False):
@@ -562,6 +560,12 @@ def build_slice(layout, schematic):
     for k in (1, 3):
         drawing.square('tv2', centres[k], join_y, VIAS['tv2'])
     drawing.box('tm2', centres[1] - 1.0, join_y - 1.0, centres[3] + 1.0, join_y + 1.0)
+
+    # the joining wire crosses two shields; c2 gets the same wire across one, so that the
+    # shields' share of the joining wire stays at two to one
+    strap_y = join_y - 4.0
+    drawing.square('tv2', centres[2], strap_y, VIAS['tv2'])
+    drawing.box('tm2', centres[1] - 1.0, strap_y - 1.0, centres[2] + 1.0, strap_y + 1.0)
     drawing.label('tm1', 'c1', centres[1], 0.5)
     drawing.label('tm1', 'c2', centres[2], 0.5)
     missing = set(ports) - labelled - {'c1', 'c2'}

@@ -17,10 +17,14 @@ Fix
 ---
 
 The plates are now 30.5 um apart on one joined Metal5 plane, with a grounded
-TopMetal1 strip between every two plates, open where the c1 joining wire
-crosses. Every active plate sees ground on both sides. The extraction then gave
-c1 21.91 fF and c2 9.26 fF to vss, so c1 still carries 3.4 fF more than twice
-c2. A trial extraction without the joining wire gave 9.58 fF for one C1 unit
-against 9.26 fF for C2, so about 2.7 fF of the rest comes from the joining
-wire's fringe where it crosses the gaps between plates. That remainder is not
-removed yet.
+TopMetal1 strip between every two plates, so every active plate sees ground on
+both sides. With the strips open where the c1 joining wire crossed them, the
+extraction gave c1 21.91 fF and c2 9.26 fF to vss. A trial extraction without
+the joining wire gave 9.58 fF for one C1 unit against 9.26 fF for C2, so most
+of the remaining 3.4 fF came from the joining wire's fringe to ground in the
+openings.
+
+The strips now run unbroken under the joining wire, which crosses two of them,
+and c2 carries the same TopMetal2 wire from its plate across one strip. The
+extraction then gave c1 22.14 fF and c2 10.77 fF to vss, 0.6 fF over two to
+one, which is 0.03 % of C1.
