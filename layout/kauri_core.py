@@ -253,10 +253,11 @@ def place_row(drawing, y, items, x, gap=0.7, gate='top'):
 class Stack:
     """Rows placed bottom to top, each pair sharing the channel of tracks between them."""
 
-    def __init__(self, drawing, x_range):
+    def __init__(self, drawing, x_range, guarded=()):
         self.drawing = drawing
         self.x_range = x_range
-        self.channels = []      # (y_low, y_high, {net: y})
+        self.guarded = guarded
+        self.channels = []      # y_low, y_high, {net: y}, row below, row above, x range, [(guard y, net)]
 
     def build(self, y0, entries):
         """entries: row functions f(drawing, y) that draw at baseline y, and the string 'channel'."""
@@ -311,12 +312,19 @@ class Stack:
             ordered.append(ready[0])
             del under[ready[0]]
         tracks = {}
+        guards = []
         track_y = y + 0.6
         for net in sorted(below - above) + ordered + sorted(above - below):
+            if net in self.guarded:
+                guards.append((track_y, net))
+                track_y += TRACK
             tracks[net] = track_y
             track_y += TRACK
+            if net in self.guarded:
+                guards.append((track_y, net))
+                track_y += TRACK
         self.channels.append((y, track_y + 0.1, tracks, drawing.row if not first else -1, drawing.row + 1,
-                              self.x_range))
+                              self.x_range, guards))
         return track_y + 0.1
 
 
@@ -396,6 +404,18 @@ def draw_routes(drawing, stacks, x_limits):
         drawing.box('m4', cx - WIRE / 2, y_low + 0.455, cx + WIRE / 2, y_high - 0.455)
         for track_y, _ in tracks:
             drawing.square('v3', cx, track_y, VIAS['v3'])
+
+    # grounded tracks beside the guarded nets, as long as the net's own track
+    extents = {}
+    for (key, net), (channel, xs) in spans.items():
+        extents[(id(channel), net)] = (min(xs), max(xs))
+    ground_spine = spines['vss']
+    for channel in channels:
+        for guard_y, net in channel[6]:
+            low, high = extents[(id(channel), net)]
+            low, high = min(low - 1.0, ground_spine), max(high + 1.0, ground_spine)
+            drawing.box('m3', low - 0.145, guard_y - WIRE / 2, high + 0.145, guard_y + WIRE / 2)
+            drawing.square('v3', ground_spine, guard_y, VIAS['v3'])
 
     labelled = set()
     for (key, net), (channel, xs) in spans.items():
@@ -689,7 +709,7 @@ def build_src(layout, schematic, centres, slice_width):
         if dr is drawing:
             edge['top'] = top
 
-    main = Stack(drawing, None)
+    main = Stack(drawing, None, guarded=('out1', 'out2'))
     main.build(0.0, ['channel', row_nmos, 'channel', row_pmos, 'channel', unit_row_2, 'channel', cascode_row_2,
                      'channel', unit_row_1, 'channel', cascode_row_1, 'channel', row_switches])
     top = edge['top']
