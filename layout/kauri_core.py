@@ -51,6 +51,7 @@ WIRE = 0.2            # width of thin-metal wires
 CAP_PITCH = 30.5      # room for a grounded TopMetal1 shield between neighbouring plates
 STUB = 3.0            # top plate to the cell edge, the same for every c1, c2 and dump unit
 TM_WIDTH = 2.0
+MATCHED = []
 
 
 def snap(value):
@@ -239,7 +240,7 @@ def place_row(drawing, y, items, x, gap=0.7, gate='top'):
         if name in ('ptap1', 'ntap1'):
             x += 0.2
             x += drawing.tap(name, x, y, options['net'], options.get('direction', 'down' if gate == 'top' else 'up'))
-            x += 0.8
+            x += 0.9
             continue
         jog = options.get('jog', 0.0)
         if jog < 0:
@@ -248,6 +249,19 @@ def place_row(drawing, y, items, x, gap=0.7, gate='top'):
                     custom=options.get('custom', ()), sd=options.get('sd'))
         x += drawing.width(name) + gap + max(jog, 0.0)
     return x
+
+
+def row_span(drawing, items, gap=0.7):
+    """Width of what place_row draws for these items, from the first shape to the last."""
+    span = 0.0
+    for item in items:
+        name = item[0] if isinstance(item, tuple) else item
+        if name in ('ptap1', 'ntap1'):
+            span += 0.2 + (1.0 if name == 'ntap1' else 0.78) + 0.9
+        else:
+            span += drawing.width(name) + gap
+    first = 0.2 if (items[0][0] if isinstance(items[0], tuple) else items[0]) in ('ptap1', 'ntap1') else 0.0
+    return span - first - (0.9 if first else gap)
 
 
 class Stack:
@@ -331,6 +345,7 @@ class Stack:
 def draw_routes(drawing, stacks, x_limits):
     """Stubs on Metal2, one Metal3 track a net in each channel, Metal4 spines between channels."""
     channels = [channel for stack in stacks for channel in stack.channels]
+    guarded = {net for stack in stacks for net in stack.guarded}
     spans = {}
     stubs = []
     for net, x, y, direction, row, via1 in drawing.pins:
@@ -376,6 +391,9 @@ def draw_routes(drawing, stacks, x_limits):
         if channel[5]:
             low, high = allowed.get(net, (-1e9, 1e9))
             allowed[net] = (max(low, channel[5][0]), min(high, channel[5][1]))
+    for channel in channels:
+        for guard_y, net in channel[6]:
+            by_net.setdefault('vss', []).append((guard_y, []))
     spines = {}
     columns = {}
     low_x, high_x = x_limits
@@ -390,13 +408,16 @@ def draw_routes(drawing, stacks, x_limits):
         first, last = allowed.get(net, (low_x, high_x))
         first, last = max(first, low_x), min(last, high_x)
         candidates = sorted(range(int(first / TRACK) + 1, int(last / TRACK)), key=lambda k: abs(k * TRACK - want))
+        # a guarded net keeps the columns on either side free
+        reach = (-1, 0, 1) if net in guarded else (0,)
         for k in candidates:
             cx = k * TRACK
-            if any(lo < y_high and y_low < hi for lo, hi in columns.get(k, [])):
+            if any(lo < y_high and y_low < hi for j in reach for lo, hi in columns.get(k + j, [])):
                 continue
             if any(x1 - 0.3 < cx < x2 + 0.3 and y1 < y_high and y_low < y2 for x1, y1, x2, y2 in drawing.blocked_m4):
                 continue
-            columns.setdefault(k, []).append((y_low, y_high))
+            for j in reach:
+                columns.setdefault(k + j, []).append((y_low, y_high))
             spines[net] = cx
             break
         else:
@@ -409,19 +430,27 @@ def draw_routes(drawing, stacks, x_limits):
     extents = {}
     for (key, net), (channel, xs) in spans.items():
         extents[(id(channel), net)] = (min(xs), max(xs))
-    ground_spine = spines['vss']
+    ground_spine = spines.get('vss')
     for channel in channels:
         for guard_y, net in channel[6]:
             low, high = extents[(id(channel), net)]
             low, high = min(low - 1.0, ground_spine), max(high + 1.0, ground_spine)
             drawing.box('m3', low - 0.145, guard_y - WIRE / 2, high + 0.145, guard_y + WIRE / 2)
-            drawing.square('v3', ground_spine, guard_y, VIAS['v3'])
+
+    # the two latch nodes get tracks of one length in every channel
+    reach = {}
+    for (key, net), (channel, xs) in spans.items():
+        reach[(key, net)] = xs + ([spines[net]] if net in spines else [])
+    for first, second in MATCHED:
+        for key in {k for k, n in reach if n == first}:
+            if (key, second) in reach:
+                union = reach[(key, first)] + reach[(key, second)]
+                reach[(key, first)] = reach[(key, second)] = [min(union), max(union)]
 
     labelled = set()
     for (key, net), (channel, xs) in spans.items():
         track_y = channel[2][net]
-        if net in spines:
-            xs = xs + [spines[net]]
+        xs = reach[(key, net)]
         x1, x2 = min(xs) - 0.145, max(xs) + 0.145
         if x2 - x1 < 0.8:
             x1, x2 = (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4
@@ -517,19 +546,25 @@ def build_slice(layout, schematic):
 
     dummy_load = drawing.dummy('xdl0', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
     dummy_load2 = drawing.dummy('xdl1', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
+    middle = centres[2]
 
+    # loads and sinks mirrored about the c2 unit, drains of the sinks facing the middle
     def row_loads(dr, y):
         tap = ('ptap1', {'net': 'vss', 'direction': 'up'})
-        items = [tap, dummy_load, tap, 'xl1a.xm', 'xsa.xm', tap, 'xl2.xm', tap, 'xsb.xm', 'xl1b.xm', tap,
-                 dummy_load2, tap]
-        width = sum(dr.width(i) + 0.7 for i in items if isinstance(i, str)) + 6 * 1.2
-        place_row(dr, y, items, centres[2] - width / 2, gate='bot')
+        items = [tap, dummy_load, tap, 'xl1a.xm', 'xsa.xm', tap, 'xl2.xm', tap, ('xsb.xm', {'swap': True}),
+                 ('xl1b.xm', {'swap': True}), tap, dummy_load2, tap]
+        place_row(dr, y, items, middle - row_span(dr, items) / 2, gate='bot')
 
-    # logic columns, pmos above nmos on one gate net
+    # latch mirrored about the middle: sense a, reset a, latch a, equaliser, latch b, reset b, sense b
+    latch = [('xya.xp', 'xya.xn', False), ('xra', None, False), ('xla', None, False), ('xre', None, True),
+             ('xlb', None, True), ('xrb', None, True), ('xyb.xp', 'xyb.xn', True)]
+    latch_width = sum(max(drawing.width(n) for n in column[:2] if n) + 0.7 for column in latch) - 0.7
+    x_latch = middle - latch_width / 2
+
+    # logic columns, pmos over nmos on one gate net
     columns = [('xipd.xp', 'xipd.xn'), ('xiint.xp', 'xiint.xn'), ('xidec.xp', 'xidec.xn'),
                ('xlen.xpa', 'xlen.xna'), ('xlen.xpb', 'xlen.xnb'), 'tap',
-               ('xya.xp', 'xya.xn'), ('xyb.xp', 'xyb.xn'), ('xres.xpa', 'xres.xna'), ('xres.xpb', 'xres.xnb'),
-               ('xresi.xp', 'xresi.xn'), 'tap',
+               ('xres.xpa', 'xres.xna'), ('xres.xpb', 'xres.xnb'), ('xresi.xp', 'xresi.xn'), 'tap',
                ('xrq.xpa', 'xrq.xna'), ('xrq.xpb', 'xrq.xnb'), ('xrq.xpc', 'xrq.xnc'),
                ('xrs.xpa', 'xrs.xna'), ('xrs.xpb', 'xrs.xnb'), 'tap',
                ('xset.xpa', 'xset.xna'), ('xset.xpb', 'xset.xnb'), ('xset.xpc', 'xset.xnc'),
@@ -537,38 +572,50 @@ def build_slice(layout, schematic):
                ('xqa.xpa', 'xqa.xna'), ('xqa.xpb', 'xqa.xnb'),
                ('xqb.xpa', 'xqb.xna'), ('xqb.xpb', 'xqb.xnb'), ('xqb.xpc', 'xqb.xnc'), 'tap',
                ('xo1.xp', 'xo1.xn'), ('xo2.xp', 'xo2.xn'), 'tap']
-    analog_pmos = ['xbd', 'xt1', 'xt2', 'xcib', 'xra', ('xla', {'swap': True}), 'xlb', 'xrb', 'xre']
-    x_analog = margin + 2.0
-    x_logic = x_analog + sum(drawing.width(n if isinstance(n, str) else n[0]) + 0.7 for n in analog_pmos) + 6.0
+    tail_pmos = ['xbd', 'xt1', 'xt2', 'xcib']
+    x_logic = x_latch + latch_width + 3.0
+    x_tail = x_latch - 3.0 - sum(drawing.width(n) + 0.7 for n in tail_pmos) - 2.0
+
+    def latch_row(dr, y, which):
+        x = x_latch
+        for column in latch:
+            widest = max(dr.width(n) for n in column[:2] if n)
+            name = column[which]
+            if name:
+                dr.mos(name, x + (widest - dr.width(name)) / 2, y, gate='top' if which == 0 else 'bot',
+                       swap=column[2])
+            x += widest + 0.7
 
     def logic_row(dr, y, which):
         x = x_logic
         for column in columns:
             if column == 'tap':
                 kind, net = ('ntap1', 'vdd') if which == 0 else ('ptap1', 'vss')
-                dr.tap(kind, x + 0.4, y, net, 'up' if which == 0 else 'down')
+                dr.tap(kind, x + 0.4, y, net, 'down' if which == 0 else 'up')
                 x += 2.2
                 continue
             name = column[which]
             widest = max(dr.width(n) for n in column)
-            dr.mos(name, x + (widest - dr.width(name)) / 2, y, gate='bot' if which == 0 else 'top')
+            dr.mos(name, x + (widest - dr.width(name)) / 2, y, gate='top' if which == 0 else 'bot')
             x += widest + 0.7
         return x
 
-    def row_nmos(dr, y):
-        x = logic_row(dr, y, 1)
-        place_row(dr, y, ['xcd1', 'xcd2', ('ptap1', {'net': 'vss', 'direction': 'down'})], x + 1.0, gate='top')
-        place_row(dr, y, [('ptap1', {'net': 'vss', 'direction': 'down'})], x_analog, gate='top')
-
     def row_pmos(dr, y):
-        items = [('ntap1', {'net': 'vdd', 'direction': 'up'})] + analog_pmos[:4] + \
-            [('ntap1', {'net': 'vdd', 'direction': 'up'})] + analog_pmos[4:]
-        place_row(dr, y, items, x_analog - 1.5, gate='bot')
+        items = [('ntap1', {'net': 'vdd', 'direction': 'down'})] + tail_pmos + \
+            [('ntap1', {'net': 'vdd', 'direction': 'down'})]
+        place_row(dr, y, items, x_tail, gate='top')
+        latch_row(dr, y, 0)
         x = logic_row(dr, y, 0)
-        dr.box('nwell', x_analog - 1.8, y - 0.4, x + 0.3, y + 8.4)
+        dr.box('nwell', x_tail - 0.3, y - 0.4, x + 0.3, y + 8.4)
+
+    def row_nmos(dr, y):
+        latch_row(dr, y, 1)
+        x = logic_row(dr, y, 1)
+        place_row(dr, y, ['xcd1', 'xcd2', ('ptap1', {'net': 'vss', 'direction': 'up'})], x + 1.0, gate='bot')
+        place_row(dr, y, [('ptap1', {'net': 'vss', 'direction': 'up'})], x_latch - 2.0, gate='bot')
 
     stack = Stack(drawing, None)
-    top = stack.build(y_units, [row_units, 'channel', row_loads, 'channel', row_nmos, 'channel', row_pmos,
+    top = stack.build(y_units, [row_units, 'channel', row_loads, 'channel', row_pmos, 'channel', row_nmos,
                                 'channel'])
     drawing.check_complete()
     width = max(centres[-1] + 13.5, drawing.cell.dbbox().right) + 1.0
