@@ -51,7 +51,6 @@ WIRE = 0.2            # width of thin-metal wires
 CAP_PITCH = 30.5      # room for a grounded TopMetal1 shield between neighbouring plates
 STUB = 3.0            # top plate to the cell edge, the same for every c1, c2 and dump unit
 TM_WIDTH = 2.0
-MATCHED = []
 
 
 def snap(value):
@@ -437,15 +436,9 @@ def draw_routes(drawing, stacks, x_limits):
             low, high = min(low - 1.0, ground_spine), max(high + 1.0, ground_spine)
             drawing.box('m3', low - 0.145, guard_y - WIRE / 2, high + 0.145, guard_y + WIRE / 2)
 
-    # the two latch nodes get tracks of one length in every channel
     reach = {}
     for (key, net), (channel, xs) in spans.items():
         reach[(key, net)] = xs + ([spines[net]] if net in spines else [])
-    for first, second in MATCHED:
-        for key in {k for k, n in reach if n == first}:
-            if (key, second) in reach:
-                union = reach[(key, first)] + reach[(key, second)]
-                reach[(key, first)] = reach[(key, second)] = [min(union), max(union)]
 
     labelled = set()
     for (key, net), (channel, xs) in spans.items():
