@@ -1,5 +1,6 @@
 PYTHON_EXE ?= python3
 CORE_CONFIG := signoff/core.toml
+LAYOUT_JOBS ?=
 LAYOUT_GDS := build/layout/kauri_slice.gds build/layout/kauri_src.gds build/layout/kauri_core.gds
 
 .PHONY: layout-gds layout layout-picture
@@ -16,7 +17,7 @@ layout-picture: build/layout/kauri_core.gds
 layout: layout-gds
 	@mkdir -p build/layout
 	@status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) > build/layout/run.log 2>&1 || status=1; \
+	$(SIGNOFF) run $(if $(LAYOUT_JOBS),-j $(LAYOUT_JOBS)) $(CORE_CONFIG) > build/layout/run.log 2>&1 || status=1; \
 	echo "signoff run $(CORE_CONFIG): $$(tail -n 1 build/layout/run.log)"; \
 	grep '^figures:' build/layout/run.log || true; \
 	$(SIGNOFF) extract $(CORE_CONFIG) > build/layout/extract.log 2>&1 || status=1; \

@@ -33,6 +33,9 @@ Not fixed
 
 With only the source extracted (this source before its output spines were
 spaced apart) and the slice on its schematic, the bench gave -0.47 %, so the
-remaining shift sits in the source. Its cause has not been found. Grounded tracks
+remaining shift sits in the source. Its cause has not been found. Two runs of
+that case with capacitors deleted from the extracted source, once those on
+out1 and out2 and once those on c1a, c1b, c2a, c2b and dump, each gave
+-0.66 %, so neither group explains it. Grounded tracks
 beside d1, d2, xa and xb in the slice were tried and gave -0.66 %, so they
 were left out.
