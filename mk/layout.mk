@@ -25,5 +25,5 @@ layout: layout-gds
 	$(SIGNOFF) sim $(CORE_CONFIG) core --corner typ --out build/layout/core_typ > build/layout/core_typ.log 2>&1 || status=1; \
 	echo "core bench at typ, extracted: $$(grep -h '^errors = ' build/layout/core_typ/spec/core/typ/run.log || echo 'no errors line')"; \
 	$(SIGNOFF) sim $(CONFIG) rx --corner typ --out build/layout/rx_typ > build/layout/rx_typ.log 2>&1 || status=1; \
-	echo "rx bench at typ: $$(grep -h '^errors = ' build/layout/rx_typ/spec/rx/typ/run.log || echo 'no errors line'); $$(grep -h 'netlists' build/layout/rx_typ.log | head -n 1)"; \
+	echo "rx bench at typ:"; grep -h '^row \|^Not a sign-off' build/layout/rx_typ.log || echo "no row line"; \
 	exit $$status
