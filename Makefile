@@ -8,8 +8,9 @@ all: build
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/layout.mk
 
-build: cosim gates check-patterns
+build: cosim gates check-patterns layout-gds
 
 # python packages of the scripts and tests, so a fresh clone builds
 build: setup
