@@ -2,9 +2,7 @@ kauri-slicer supply power at 6 MHz with gate-level logic
 
 .param alpha_pct=4 f_mhz=6
 .param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0=200n
-* 16 periods of traffic, from 1.4 us after pd release; the bench withholds the
-* figure unless rdy is high throughout
-.param tstart={t0+8*tper} tstop={t0+24*tper}
+.param tstart={t0+12*tper} tstop={t0+28*tper}
 
 .include $ROOT/cells/kauri_rx.sp
 .include $ROOT/build/kauri_pg_gates.sp

@@ -61,9 +61,10 @@ crdy rdy 0 20f
 
 * the receiver's operating point fails at ss_cold with pd high, so each run
 * starts with every node at 0 V and lets pd set the state.
-* 10 aF from every node to ground, far below any wire load: without it a run
-* at ff_hot stopped on the time step as a slice latch fired
-.options cshunt=1e-17
+* 100 aF from every node to ground, far below any wire load: with none a run
+* at ff_hot, and with 10 aF a d_cosim run at ss_hot_low, stopped on the time
+* step
+.options cshunt=1e-16
 .tran 1n {tstop} uic
 
 .control

@@ -8,11 +8,8 @@ xsrc ib_src pd int_a int_b smp_a smp_b c1a c1b c2a c2b vdd vss kauri_src
 xslice_a c1a c2a int_a dec_a ib_cmp_a pd q_a vdd vss kauri_slice
 xslice_b c1b c2b int_b dec_b ib_cmp_b pd q_b vdd vss kauri_slice
 
-* wire loads, capacitor nets kept 2:1
-xw_c1a c1a vss cparasitic c=10f
-xw_c1b c1b vss cparasitic c=10f
-xw_c2a c2a vss cparasitic c=5f
-xw_c2b c2b vss cparasitic c=5f
+* c1a, c1b, c2a and c2b carry no estimated load: the slices abut the source,
+* so each drawn cell's extracted wiring is the whole net
 
 * wire loads, bias and control
 xw_ib_src ib_src vss cparasitic c=20f
