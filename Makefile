@@ -49,8 +49,11 @@ check-patterns:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, named one by one: a glob would catch the limits files
+SIGNOFF_CONFIGS := signoff/kauri.toml signoff/core.toml
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: build pytest signoff
 
