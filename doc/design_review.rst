@@ -195,3 +195,156 @@ Findings
        (common 0.27, output 2 alone 0.25, output 1 alone 0.18, kT/C 0.08,
        comparator 0.31), met (0.6 mV). The first cut gave 0.66 mV with the
        comparator at 0.50 mV (a note in doc/failures).
+
+Review of the revised plan
+--------------------------
+
+A reading of the revised plan against the first whole circuit added R13 to
+R21. Cases C1 to C4 come from the same round of work on the landed circuit.
+"CI" in these rows is the ``.ci/run`` of 2026-12-23 on the commit that drew
+the core, described in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R13
+     - bgood had no supply sense. A level from I_R and rppd is PTAT and trips
+       at 1.19 V at 85 C, so it cannot stand in for a voltage reference. On
+       a supply ramp with pd low, rdy rose at ff_hot with the supply at 0.74 V
+       and the next bit was wrong.
+     - blocks decode and wake at 1.08 V
+     - bgood is the AND of three senses in kauri_ref: the branch current, a
+       copy of the loop's second branch with twice its resistor (the loop's
+       own headroom), and a cascoded unit copy of a source output with its own
+       diode and cascode bias, its drain into 813 um of rppd that puts the top
+       of C2's range across it, counted as up only while it delivers 85 % of
+       the reference current.
+     - Powerup bench (supply ramp, pd tied low, gate-level logic),
+       ``signoff sim signoff/kauri.toml powerup --corner ff_hot``: 0 wrong
+       bits after rdy, rdy at 4.46 us against 2.80 us before. The four
+       corners are in CI (row powerup_errors). The crossings are in
+       doc/crossings.rst. Wake at ss_hot_low: wake_us 1.211, no error after
+       rdy.
+   * - R14
+     - rdy on the first decided bit would present loads that were never
+       integrated, and a trip at half current cannot show settling.
+     - blocks wake and powerup_errors if built as stated
+     - rdy stays on the fourth decided bit of slice b after the release, and
+       the reason is written beside that counter in the phase generator. The
+       clear does not yet reset the dump unit or park output 1, because
+       kauri_src was drawn unchanged; that part is listed as clear_park in the
+       pending list.
+     - Wake bench at four corners in CI (row wake). The 12 MHz wake deck
+       (``make wake12``) is recorded in doc/wake_12mhz.rst.
+   * - R15
+     - The headroom fix must hold at every corner, and a cut in current per
+       unit would slow the preamp past 15 ns.
+     - blocks two project rows
+     - Input units widened at constant current, with the tail in weak
+       inversion. On the schematic, 96 um by 0.5 um in 4 um fingers met both
+       rows at ss_hot_low (+57.7 mV, -1.6 %) and typ. ss_cold reached at most
+       +7.4 mV in three attempts (a note in doc/failures). The drawn slice
+       keeps the landed 4 um by 1 um units, because the layout script draws
+       single-finger devices only.
+     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, drawn
+       slice: rows headroom_margin and headroom_current still miss and are
+       listed. The highest V_C2 of the rx bench at each corner is in the
+       README.
+   * - R16
+     - A switched logic rail floats in power-down where header and logic
+       leakage balance.
+     - blocks powerdown_latches
+     - An NMOS clamp on pd holds the switched rail of the phase generator, and
+       a second one the switched rail of the Schmitt trigger's output stages,
+       at vss. Every phase net, dout, rdy and dclk is clamped low on pd.
+     - Powerdown bench: latch_worst_mv at most 0.015 mV at ff_hot and at ff,
+       1.08 V (project row powerdown_latches_low_supply), and in CI at four
+       corners.
+   * - R17
+     - The c1 and c2 nets between source and slices were undrawn with 2:1
+       estimates; a real route would move the threshold.
+     - costs margin, unseen by signoff
+     - The slices abut the source's c1 and c2 pins, every c1 wire is drawn as
+       two copies of the c2 wire, and C1's joining wire runs over C2. The
+       estimated loads on c1a, c1b, c2a and c2b are gone from the top netlist
+       and the threshold bench. Extracted, c1 and c2 of the slice carry 22.14
+       and 10.77 fF to vss, and of the source 2.64 and 1.32 fF.
+     - Threshold bench, nominal, five bisection trials (0.094 % steps):
+       -0.094 % on the schematic and -0.469 % with both cells extracted at
+       typ; -0.656 % extracted at ss_cold. The shift of about 0.4 % is larger
+       than the 0.05 % budget. Most of the first shift (-1.41 %) came from the
+       latch nodes and was mended; the rest sits in the source and its cause
+       is not found (a note in doc/failures). core_decode: 0 errors at four
+       corners.
+   * - R18
+     - Model agreement spends margin on the search resolution, the staircase
+       and the missing flip-flop delay.
+     - costs margin
+     - Waits for the model.
+     - Not run: the model is not built.
+   * - R19
+     - With gate-level logic kept, the powerup bench alone was estimated at 16
+       minutes a corner.
+     - minor
+     - Every bench carries a 12 minute limit a corner. The wake bench runs one
+       receiver three times: two release sequences with the d_cosim logic on
+       the pattern and its complement, and the edge release of the pattern
+       with gate-level logic. rx runs at reltol 1e-3 with 10 aF from every
+       node to ground and 12 preamble bits.
+     - CI: wall time, CPU time and the longest bench are in the README.
+   * - R20
+     - The Schmitt trigger's power-down current comes from its footer and
+       always-on drivers, not its header.
+     - minor
+     - The Schmitt trigger's output stages and the phase generator sit on
+       rails switched off in power-down.
+     - Powerdown bench at ff_hot with a zero-volt source in each block's
+       supply: Schmitt trigger 63.5 nA before and 13.0 nA after, phase
+       generator 325.6 nA before and 5.5 nA after, total 516.6 nA before and
+       146.9 nA after (a note in doc/failures). Row powerdown_current in CI.
+   * - R21
+     - The preamp's diode loads hold the pair's drains at 0.45 to 0.5 V, so
+       with inputs at 0.1 V the pair is near triode.
+     - costs margin, stretch row
+     - None yet. The case is kept as the project rows floor_current and
+       floor_gain at ss_cold.
+     - Headroom bench at ss_cold, landed slice on the schematic: tail current
+       +4.3 % and preamp gain -23 % at 0.10 V against 0.40 V, -3.4 % at
+       0.20 V. floor_gain is listed as unmet.
+   * - C1
+     - powerdown_current at ff_hot was 517 nA against 500 nA.
+     - blocks a binding row
+     - Switched rails for the logic and the Schmitt trigger's output stages
+       (R16, R20).
+     - Powerdown bench: 146.9 nA at ff_hot and 123.3 nA at ff, 1.08 V (project
+       row powerdown_current_low_supply); CI at four corners.
+   * - C2
+     - CI took 70 minutes on 8 cores, about 450 core-minutes, set by four wake
+       runs of about 45 minutes each.
+     - the 45 minute bound for CI
+     - R19, and threshold and power decks kept as landed. A staircase
+       threshold deck was tried and stopped after 12 minutes at ss_cold and
+       ss_hot_low, so the five-trial bisection stays.
+     - CI, in the README.
+   * - C3
+     - The corners alone do not show the blocks at the crossings of the
+       supply and temperature ranges.
+     - closes the corners
+     - ``make crossings`` runs each block's shortest bench at four crossings
+       from crossings/kauri.toml.
+     - doc/crossings.rst.
+   * - C4
+     - At ss_hot_low the wake bench's edge release fell 0.08 ns after the pin
+       edge instead of 0.2 ns before it (release_lead_ns 166.59, one period
+       late), because the kit inverter that drives pd is slower there.
+     - weakens the wake row at one corner
+     - None yet: the release instant is fixed in time and not placed from the
+       pin edge at each corner.
+     - Wake bench at ss_hot_low, ``signoff sim signoff/kauri.toml wake
+       --corner ss_hot_low``: release_lead_ns 166.59; at ff_hot 0.0749.
