@@ -29,40 +29,48 @@ pin edge or a local completion event, and the macro has no clock of its own.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads), simulated in ngspice by `signoff sim signoff/kauri.toml
-BENCH --corner CORNER` or by `signoff run signoff/kauri.toml`. No block is
-drawn yet, so nothing is from an extracted layout. The real-number model is not
-built yet.
-
-The run named "CI" is the whole `.ci/run` (and in it `signoff run
-signoff/kauri.toml`) of one clean clone with an empty HOME on 8 cores, on
-2026-12-23, at the commit that gave the wake deck its 10 aF node capacitance.
-It ended in SIGNOFF OPEN. Every figure is from the schematic.
+The slice and the source are drawn (layout/kauri_core.py) and every bench of
+`signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
+kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
+of one clean clone with an empty HOME on 8 cores on 2026-12-23, at the commit
+"make signoff runs both configurations". It took 41 minutes (2472 s) and
+251 core-minutes, against an aim of 30 minutes and 240 core-minutes. It ended
+in SIGNOFF FAIL for kauri.toml, because four rows below gave no value or
+missed and were not yet in the pending list; they now are. core.toml ended in
+SIGNOFF PASS. The real-number model is not built.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, schematic |
-| threshold_sigma: decision threshold sigma, 20 seeds | 0.6 % | 0.336 (typ), 0.482 (ss_cold), 0.286 (ff_hot), 0.324 % (ss_hot_low) | CI, threshold bench, schematic |
-| noise: decision noise at typ, an estimate from .noise | 0.6 mV | 0.52 mV | CI, noise bench, schematic |
-| power at 6 MHz, logic included | 70 uW | 41.1 uW | CI, power bench, schematic with gate-level logic |
-| powerdown_current | 500 nA | 13 (typ), 1.8 (ss_cold), 517 (ff_hot, a miss), 12 nA (ss_hot_low) | CI, powerdown bench, schematic |
-| wake: pd release to the first correct bit | 3 us | 1.04 (typ), 1.13 (ss_cold), 1.00 (ff_hot), 1.05 us (ss_hot_low), no error after rdy | CI, wake bench, schematic with gate-level logic |
-| reference_startup | 2 us | 0.56 (typ), 0.79 (ss_cold), 0.54 (ff_hot), 0.64 us (ss_hot_low) | CI, startup bench, schematic |
-| stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, schematic |
-| model_ber, model_agreement | 0, 0.3 % | not built | |
+| decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
+| threshold_sigma, 20 seeds | 0.6 % | 0.440 (typ), 0.609 (ss_cold, a miss), 0.334 (ff_hot), 0.473 % (ss_hot_low, 19 of 20 seeds) | CI, threshold bench, core extracted |
+| noise, an estimate from .noise | 0.6 mV | 0.474 mV | CI, noise bench, core extracted |
+| power at 6 MHz, logic included | 70 uW | 54.4 uW | CI, power bench, core extracted, gate-level logic |
+| powerdown_current | 500 nA | 142.7 nA at ff_hot (worst), 1.7 nA at ss_cold | CI, powerdown bench, core extracted |
+| wake | 3 us | no value at ss_cold (time-step stop); 1.0 (ff_hot) and 1.21 us (ss_hot_low) in single runs of the same deck | CI and `signoff sim ... wake`, core extracted |
+| reference_startup | 2 us | 0.56 to 0.68 us | CI, startup bench, schematic |
+| stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, core extracted |
+| core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
 | logic_reset | 0 | 0 | CI, Icarus |
-| logic_bench, flow rows | | not built | |
+| model rows, logic_bench, flow rows | | not built | |
 
-The project's own rows from the design review:
-
-| row | limit | figure | run |
+| project row | limit | figure | run |
 |---|---|---|---|
-| edge_delta: falling-minus-rising delay, pin to switch | 0.25 ns | -0.017 (typ), -0.098 (ss_cold), -0.038 (ff_hot), -0.039 ns (ss_hot_low) | CI, edge bench, schematic with gate-level logic |
-| ck_pulse_margin | 0.05 ns | 1.39 (typ), 1.54 (ss_cold), 1.31 (ff_hot), 2.26 ns (ss_hot_low) | CI, edge bench, schematic |
-| powerdown_latches: worst latch node from its rail | 50 mV | 0.17 mV (ff_hot) | CI, powerdown bench, schematic |
-| powerup_errors: bits wrong after rdy, supply ramp with pd low | 0 | 0 (typ, ss_cold, ss_hot_low), 1 (ff_hot, a miss) | CI, powerup bench, schematic |
-| headroom_margin, headroom_current: comparator tail at 0.65 V inputs | 50 mV, 5 % | -96 mV and -35 % at ss_hot_low, misses | CI, headroom bench, schematic |
+| edge_delta | 0.25 ns | -0.133 ns worst (ss_cold) | CI, edge bench, schematic |
+| ck_pulse_margin | 0.05 ns | 1.41 ns worst (ff_hot) | CI, edge bench, schematic |
+| powerdown_latches | 50 mV | 0.0145 mV worst | CI, powerdown bench |
+| powerdown_current_low_supply, ff at 1.08 V, 85 C | 500 nA | 120.2 nA | CI, powerdown bench |
+| powerup_errors | 0 | no value at ss_cold (time-step stop); 0 at ff_hot in a single run | CI and `signoff sim ... powerup` |
+| headroom and floor rows | | not measured on the drawn slice (see the pending list) | CI |
+
+| cell | area | extracted wiring |
+|---|---|---|
+| kauri_slice | 13,940 um2 | 361.2 fF |
+| kauri_src | 43,251 um2 | 882.2 fF |
+
+The drawn core moves the threshold by about -0.4 % (threshold bench, nominal:
+-0.094 % on the schematic, -0.469 % extracted at typ). `make crossings`
+exists but has not been run, so doc/crossings.rst is not written yet; the
+12 MHz wake deck (`make wake12`) has not been run either.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
