@@ -51,8 +51,8 @@ xw_q_b q_b vss cparasitic c=10f
 save v(q_b) v(c1b) v(c2b) v(read_at) v(vdd)
 
 * shell variables carry the search from one run's plot to the next
-set low = 0.46
-set high = 0.54
+set low = 0.47
+set high = 0.53
 set valid = 1
 
 * bisection, each trial from the operating point
@@ -76,8 +76,8 @@ repeat 5
 end
 
 * an end that no trial moved must still decide its own way
-if $low = 0.46
-  alterparam duty = 0.46
+if $low = 0.47
+  alterparam duty = 0.47
   reset
   run
   let t = v(read_at)[0]
@@ -90,8 +90,8 @@ if $low = 0.46
     set valid = 0
   end
 end
-if $high = 0.54
-  alterparam duty = 0.54
+if $high = 0.53
+  alterparam duty = 0.53
   reset
   run
   let t = v(read_at)[0]
@@ -109,7 +109,7 @@ if $valid > 0
   let threshold_pct = (($low + $high)/2 - 0.5)*100
   echo "threshold_pct = $&threshold_pct"
 else
-  echo "no bracket: the bit did not decide zero at duty 0.46 and one at 0.54"
+  echo "no bracket: the bit did not decide zero at duty 0.47 and one at 0.53"
 end
 .endc
 .end
