@@ -226,10 +226,12 @@ the core, described in the README.
        of C2's range across it, counted as up only while it delivers 85 % of
        the reference current.
      - Powerup bench (supply ramp, pd tied low, gate-level logic),
-       ``signoff sim signoff/kauri.toml powerup --corner ff_hot``: 0 wrong
-       bits after rdy, rdy at 4.46 us against 2.80 us before. The four
-       corners are in CI (row powerup_errors). The crossings are in
-       doc/crossings.rst. Wake at ss_hot_low: wake_us 1.211, no error after
+       ``signoff sim signoff/kauri.toml powerup --corner ff_hot`` on the schematic
+       cells: 0 wrong bits after rdy, rdy at 4.46 us against 2.80 us before. The four
+       corners are in CI (row powerup_errors): with the core extracted, 0 at
+       typ and ss_hot_low, 8 at ff_hot, and a time-step stop at ss_cold, so the
+       row is listed as unmet. The crossings have not been run. Wake at
+       ss_hot_low: wake_us 1.211, no error after
        rdy.
    * - R14
      - rdy on the first decided bit would present loads that were never
@@ -240,8 +242,10 @@ the core, described in the README.
        clear does not yet reset the dump unit or park output 1, because
        kauri_src was drawn unchanged; that part is listed as clear_park in the
        pending list.
-     - Wake bench at four corners in CI (row wake). The 12 MHz wake deck
-       (``make wake12``) is recorded in doc/wake_12mhz.rst.
+     - Wake bench in CI, core extracted: 1.211 us (typ), 1.128 us (ff_hot),
+       1.211 us (ss_hot_low), no error after rdy; the ss_cold run stopped on
+       the time step (row wake, listed). The 12 MHz wake deck
+       (``make wake12``) exists but has not been run.
    * - R15
      - The headroom fix must hold at every corner, and a cut in current per
        unit would slow the preamp past 15 ns.
@@ -252,10 +256,12 @@ the core, described in the README.
        +7.4 mV in three attempts (a note in doc/failures). The drawn slice
        keeps the landed 4 um by 1 um units, because the layout script draws
        single-finger devices only.
-     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, drawn
-       slice: rows headroom_margin and headroom_current still miss and are
-       listed. The highest V_C2 of the rx bench at each corner is in the
-       README.
+     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, landed
+       slice on the schematic: rows headroom_margin and headroom_current miss
+       and are
+       listed. On the drawn slice the bench gives no value, because it reads
+       the tail devices by instance name. The highest V_C2 of the rx bench
+       at each corner has not been measured.
    * - R16
      - A switched logic rail floats in power-down where header and logic
        leakage balance.
@@ -338,7 +344,7 @@ the core, described in the README.
      - closes the corners
      - ``make crossings`` runs each block's shortest bench at four crossings
        from crossings/kauri.toml.
-     - doc/crossings.rst.
+     - Not run yet.
    * - C4
      - At ss_hot_low the wake bench's edge release fell 0.08 ns after the pin
        edge instead of 0.2 ns before it (release_lead_ns 166.59, one period

@@ -39,17 +39,17 @@ schematic, with 4 um fingers throughout (see the note on wide fingers).
 At -40 C a decade of width lowers the source-gate voltage by only about
 n U_T ln 10, near 60 mV, so the 50 mV margin at ss_cold would take several
 times the width of attempt 2, more than fits under a capacitor unit, and more
-gate capacitance on every unit. Attempt 1 was kept: it meets both rows at
-ss_hot_low, typ and ff_hot, and headroom_current at ss_cold, with an input
-unit that fits under one capacitor unit. headroom_margin at ss_cold stays
-listed as unmet with -5.5 mV.
+gate capacitance on every unit. Attempt 1 met both rows at ss_hot_low, typ and
+ff_hot, and headroom_current at ss_cold, with an input unit that fits under
+one capacitor unit. It was not kept: the layout script draws single-finger
+devices only, so the drawn slice stays at the landed 4 um by 1 um input units
+and 8 um by 1 um tail, and both rows stay listed as unmet.
 
 At ss_cold the comparator inputs never come near 0.65 V in operation, because
-C1 ends lowest there. The highest V_C2 of the rx bench at each corner is
-recorded beside the row in the README.
+C1 ends lowest there. The highest V_C2 of the rx bench at each corner has not been measured yet.
 
-The widening has a cost at the bottom of the range. With both inputs at 0.10 V
+Attempt 1 would also have a cost at the bottom of the range. With both inputs at 0.10 V
 the input pair's source falls below its drains (held near 0.45 V by the diode
 loads), so the preamp gain collapses: at ss_cold it falls by 93 % against its
 value at 0.40 V (23 % with the landed slice), and by 11 % at 0.20 V and 1.8 %
-at 0.25 V. The project row floor_gain keeps that case.
+at 0.25 V. The project row floor_gain keeps the case at 0.10 V.

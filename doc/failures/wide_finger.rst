@@ -12,6 +12,8 @@ finger at the same bias, while the same 32 um as eight 4 um fingers gave eight
 times the current. The kit's model set does not scale a single finger that wide
 as the device would.
 
-Fix. Every wide device of the slice is split into 4 um fingers (input units
-24 fingers of 4 um by 0.5 um, tail and its diode 16 fingers of 4 um by 1 um).
-The headroom runs below are with those devices.
+Fix. The wide devices of the headroom attempts are split into 4 um fingers
+(input units 24 fingers of 4 um by 0.5 um, tail and its diode 16 fingers of
+4 um by 1 um), and the attempts in the note on headroom at ss_cold were run
+that way. The drawn slice keeps its landed single-finger sizes, because the
+layout script draws single-finger devices only.

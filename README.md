@@ -46,7 +46,7 @@ SIGNOFF PASS. The real-number model is not built.
 | noise, an estimate from .noise | 0.6 mV | 0.474 mV | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 54.4 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 142.7 nA at ff_hot (worst), 1.7 nA at ss_cold | CI, powerdown bench, core extracted |
-| wake | 3 us | no value at ss_cold (time-step stop); 1.0 (ff_hot) and 1.21 us (ss_hot_low) in single runs of the same deck | CI and `signoff sim ... wake`, core extracted |
+| wake | 3 us | 1.211 (typ), 1.128 (ff_hot), 1.211 us (ss_hot_low), no error after rdy; no value at ss_cold (time-step stop) | CI, wake bench, core extracted |
 | reference_startup | 2 us | 0.56 to 0.68 us | CI, startup bench, schematic |
 | stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, core extracted |
 | core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
@@ -59,7 +59,7 @@ SIGNOFF PASS. The real-number model is not built.
 | ck_pulse_margin | 0.05 ns | 1.41 ns worst (ff_hot) | CI, edge bench, schematic |
 | powerdown_latches | 50 mV | 0.0145 mV worst | CI, powerdown bench |
 | powerdown_current_low_supply, ff at 1.08 V, 85 C | 500 nA | 120.2 nA | CI, powerdown bench |
-| powerup_errors | 0 | no value at ss_cold (time-step stop); 0 at ff_hot in a single run | CI and `signoff sim ... powerup` |
+| powerup_errors | 0 | 0 (typ, ss_hot_low), 8 (ff_hot, a miss), no value at ss_cold (time-step stop) | CI, powerup bench, core extracted, gate-level logic |
 | headroom and floor rows | | not measured on the drawn slice (see the pending list) | CI |
 
 | cell | area | extracted wiring |
