@@ -49,11 +49,17 @@ check-patterns:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, named one by one: a glob would catch the limits files
-SIGNOFF_CONFIGS := signoff/kauri.toml signoff/core.toml
+# every configuration in signoff/, named one by one: a glob would catch the limits files.
+# the drawn core's run is short, so it goes alongside the receiver's on two cores and
+# its log is printed once both have ended
+CORE_JOBS ?= 2
 
 signoff: build
-	@status=0; for config in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@$(SIGNOFF) run signoff/core.toml -j $(CORE_JOBS) > build/logs/core.log 2>&1 & core=$$!; \
+	status=0; $(SIGNOFF) run signoff/kauri.toml || status=1; \
+	wait $$core || status=1; \
+	echo; cat build/logs/core.log; exit $$status
 
 test: build pytest signoff
 
