@@ -749,7 +749,7 @@ def build_src(layout, schematic, centres, slice_width):
         if dr is drawing:
             edge['top'] = top
 
-    main = Stack(drawing, None, guarded=('out1', 'out2'))
+    main = Stack(drawing, None, guarded=('out1', 'out2', 'x1', 'x2', 'pd2'))
     main.build(0.0, ['channel', row_nmos, 'channel', row_pmos, 'channel', unit_row_2, 'channel', cascode_row_2,
                      'channel', unit_row_1, 'channel', cascode_row_1, 'channel', row_switches])
     top = edge['top']

@@ -28,14 +28,23 @@ grounded track on each side. Extracted, xa and xb have 13.1 and 11.8 fF, and
 out1 to out2 0.3 fF. The drawn threshold at typ is then -0.47 %, against
 -0.094 % on the schematic, in steps of 0.094 % set by the bench's bisection.
 
-Not fixed
----------
+Second cause
+------------
 
-With only the source extracted (this source before its output spines were
-spaced apart) and the slice on its schematic, the bench gave -0.47 %, so the
-remaining shift sits in the source. Its cause has not been found. Two runs of
-that case with capacitors deleted from the extracted source, once those on
-out1 and out2 and once those on c1a, c1b, c2a, c2b and dump, each gave
--0.66 %, so neither group explains it. Grounded tracks
-beside d1, d2, xa and xb in the slice were tried and gave -0.66 %, so they
-were left out.
+With only the source extracted the bench still gave -0.47 % at typ. Runs
+with groups of the source's extracted capacitors deleted placed the rest of
+the shift on the cascode source nodes x1 and x2: without their capacitors the
+bench gave +0.28 %, and without those on out1, out2 or the bias nets it was
+unchanged. The steering nets pd2 and p2a ran beside the x1 and x2 tracks with
+about 5 fF to each. Every switching edge of output 2 kicked charge of a few fC
+through the cascodes into whichever capacitor was then connected, against
+about 400 fC that C2 collects in a bit.
+
+The x1, x2 and pd2 tracks now have a grounded track on each side, as out1 and
+out2 have. pd2 keeps 1.5 fF to x1 and p2a 2.4 fF to x2. Extracted, the bench
+gives +0.094 % at typ, as the schematic does, and -0.094 % (ss_cold), +0.656 %
+(ss_hot_low) and +0.094 % (ff_hot) at the other corners, core extracted
+(`signoff sim signoff/kauri.toml threshold --samples 0`). The source grew
+from 43,251 to 46,825 um2 (`signoff run signoff/core.toml`, which passed).
+A grounded track beside the cascode gate bc alone moved the figure to -0.66 %
+and was left out.
