@@ -42,7 +42,8 @@ about 400 fC that C2 collects in a bit.
 
 The x1, x2 and pd2 tracks now have a grounded track on each side, as out1 and
 out2 have. pd2 keeps 1.5 fF to x1 and p2a 2.4 fF to x2. Extracted, the bench
-gives +0.094 % at typ, as the schematic does, and -0.094 % (ss_cold), +0.656 %
+gives +0.094 % at typ, as the schematic does today (`--schematic`, same
+bench), and -0.094 % (ss_cold), +0.656 %
 (ss_hot_low) and +0.094 % (ff_hot) at the other corners, core extracted
 (`signoff sim signoff/kauri.toml threshold --samples 0`). The source grew
 from 43,251 to 46,825 um2 (`signoff run signoff/core.toml`, which passed).
