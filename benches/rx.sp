@@ -34,8 +34,18 @@ crdy rdy 0 20f
 .tran 1n {tstop}
 
 .control
-save v(drive) v(dclk) v(dout) v(rdy)
+save v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
 run
+
+* highest c2 on either slice
+meas tran c2a_max max v(xrx.xanalog.c2a)
+meas tran c2b_max max v(xrx.xanalog.c2b)
+let c2_max_v = c2a_max
+if c2b_max > c2_max_v
+  let c2_max_v = c2b_max
+end
+echo "c2_max_v = $&c2_max_v"
+
 linearize v(drive) v(dclk) v(dout) v(rdy)
 set wr_singlescale
 set wr_vecnames
