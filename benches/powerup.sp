@@ -22,7 +22,10 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
-* every node starts at 0 V with the supply
+* every node starts at 0 V with the supply.
+* 100 aF from every node to ground, as in the wake deck: without it the run
+* at ss_cold stopped on the time step where bgood releases the clear
+.options cshunt=1e-16
 .tran 1n {tstop} uic
 
 .control

@@ -83,12 +83,26 @@ xhu starved vgp vdd vdd sg13_lv_pmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.6
 xhb hb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; replica gate low in power-down
 xhs starved pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; starved high in power-down
 
-* bgood once the branch is up, the loop has headroom and the replica is full
+* comparator input stage with every input at the top of c2's range
+xqt1 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
+xqt2 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
+xqi1 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqi2 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqi3 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqs1 qd vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3
+xqs2 qd vbn vsn vss sg13_lv_nmos w=1u l=4.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.7 of xm3 by length, so qd is high above 85 % of the tail current
+xqc qd pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; low in power-down
+xqp cramped qd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; long, qd moves slowly
+xqn cramped qd vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; long, qd moves slowly
+
+* bgood once the branch is up, the loop has headroom, the replica is full and the comparator has headroom
 xg1p bg1 bgb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
 xg2p bg2 starved bg1 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
-xg3p bgood short bg2 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg3p bg3 short bg2 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg4p bgood cramped bg3 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
 xg1n bgood bgb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
 xg2n bgood starved vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
 xg3n bgood short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
+xg4n bgood cramped vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
 
 .ends kauri_ref

@@ -1,0 +1,82 @@
+Slice locked after power-up at ff_hot
+=====================================
+
+With the core extracted, the powerup bench at ff_hot (supply ramped to
+1.32 V over 5 us, pd tied low, gate-level logic) decoded 8 bits wrong after
+rdy. Every wrong bit was a zero decided by slice a, read as one, and the errors
+went on to the end of the record, 2.5 us after the supply had settled.
+
+Cause
+-----
+
+bgood rose at 3.0 us, with the supply at 0.79 V. The branch, the loop and the
+source replica were all up by then, but nothing in bgood covered the
+comparator. Slice a integrated its first bit from 3.21 us and ended with C1 at
+0.70 V and C2 at 0.77 V. In its compare window (3.45 to 3.54 us, supply
+0.92 V) the input pair had almost no headroom, so the latch node fell only to
+0.40 V, above the sense trip near 0.35 V. The latch never counted as resolved,
+and the capacitor reset, which waits for that, never came.
+
+The next integration started from the charge that was left and took both
+capacitors to the supply (0.96 and 0.94 V at 3.7 us). From then on the input
+pair was cut off, the latch could not resolve and the capacitors were never
+reset again, so q_a stayed high. Slice b released its first bits at a higher
+supply and decoded correctly from 4.37 us. The same bench on the schematic
+cells gave no error, which only shows how close the first compare window came
+to resolving.
+
+The probe runs were the bench's own deck with more nodes saved, run in ngspice
+directly from the folder of `signoff sim ... powerup --corner ff_hot`.
+
+Fix
+---
+
+bgood now also waits for a copy of the comparator's input stage to carry its
+current with every input at the top of C2's range. Two tail units biased from
+ib_cmp_b feed three input units whose gates sit on the source replica's drain,
+and a sink of 1.7 unit currents from the reference mirror holds the drains low
+until the stage delivers 85 % of its tail current. A ramp of kauri_ref alone
+(diode loads on its outputs, run in ngspice at each corner) gave these supply
+levels at which bgood rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+   * - typ
+     - 0.89 V
+     - 0.95 V
+   * - ss_cold
+     - 1.03 V
+     - 1.03 V
+   * - ff_hot
+     - 0.79 V
+     - 0.96 V
+   * - ss_hot_low
+     - 0.98 V
+     - 1.05 V
+
+In the same ramps, a copy of the stage with its inputs at the replica's drain
+carried 97 % (typ), 98 % (ss_cold), 97 % (ff_hot) and 94 % (ss_hot_low) of its
+current with the inputs at 0.2 V, once the supply had settled at the corner's
+level. The extra stage draws two tail units, about 2.4 uA at typical.
+
+After the fix the powerup bench at ff_hot gave 0 wrong bits after rdy
+(`signoff sim signoff/kauri.toml powerup --corner ff_hot`, core extracted).
+
+What is left
+------------
+
+The slice still cannot recover by itself from a compare window that ends
+without a resolved latch. If the next integration then takes its inputs above
+the comparator's range, it stays locked until pd is asserted. bgood now keeps
+the logic cleared until the supply can run the comparator, but a supply dip
+in operation would lock a slice in the same way. A reset that does not wait
+for the latch would need a change to the drawn slice and is not made.
+
+In the same ramps bgood also crossed half the supply for a moment at a supply
+far too low for the logic: at 0.43 V (ff_hot) and 0.62 V (ss_hot_low) before
+the fix, and at 0.45 V (ff_hot) after it. It fell again within about 0.2 us
+each time. This is not mended.
