@@ -70,7 +70,11 @@ crdy rdy 0 20f
 .control
 * the d_cosim runs use a tolerance of 1e-3, which halves their time; the
 * gate-level run stopped on the time step with it, so it keeps the
-* configuration's. option must follow reset, which reloads the deck's options
+* configuration's. option must follow reset, which reloads the deck's options.
+* ngspice cuts trtol from 7 to 1 for a circuit with an XSPICE device. xtrtol
+* keeps the default of 7, as the gate-level run has it, and halves the time of
+* the d_cosim runs
+set xtrtol=7
 option reltol=1e-3
 save v(pd) v(drive_p) v(pin) v(dclk) v(dout) v(rdy)
 run
