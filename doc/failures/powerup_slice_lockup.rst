@@ -63,8 +63,32 @@ carried 97 % (typ), 98 % (ss_cold), 97 % (ff_hot) and 94 % (ss_hot_low) of its
 current with the inputs at 0.2 V, once the supply had settled at the corner's
 level. The extra stage draws two tail units, about 2.4 uA at typical.
 
-After the fix the powerup bench at ff_hot gave 0 wrong bits after rdy
-(`signoff sim signoff/kauri.toml powerup --corner ff_hot`, core extracted).
+After the fix, `signoff sim signoff/kauri.toml BENCH --corner CORNER` with the
+core extracted and 100 aF a node in the power-up deck gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - powerup, wrong bits after rdy
+     - wake_us, errors after rdy
+   * - typ
+     - 0
+     - 1.211, 0
+   * - ss_cold
+     - 0
+     - 1.294, 0
+   * - ff_hot
+     - 0
+     - 1.128, 0
+   * - ss_hot_low
+     - 0
+     - 1.335, 0
+
+The wake figure at ss_hot_low was 1.211 us before the fix. The power bench at
+typ gave 57.1 uW, against 54.4 uW in the last CI run, and the powerdown bench at
+ff_hot 156.4 nA (133.0 nA at 1.08 V), against 142.7 and 120.2 nA. The startup
+bench at ss_cold gave 0.710 us.
 
 What is left
 ------------
