@@ -20,9 +20,10 @@ at a normal rate, so the stop was taken as numerical.
 
 With 100 aF from every node to ground (``.options cshunt=1e-16``, as the wake
 deck has) the run went through: 0 wrong bits after rdy, powerup_us 1.203, in
-6 min 25 s (`signoff sim`, with the comparator check in bgood). The deck now
-carries that option. The run with the new bgood and without the option was not
-made.
+6 min 25 s (`signoff sim`, with the comparator check in bgood). The same deck
+without the option, run in ngspice from that folder, also went through with
+the same figures, in 9 min 4 s. The stop at 4.75 us therefore belonged to the
+old bgood edge, but the deck keeps the option, which shortened the run.
 
 Wake bench
 ----------
