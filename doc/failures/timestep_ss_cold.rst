@@ -23,7 +23,8 @@ deck has) the run went through: 0 wrong bits after rdy, powerup_us 1.203, in
 6 min 25 s (`signoff sim`, with the comparator check in bgood). The same deck
 without the option, run in ngspice from that folder, also went through with
 the same figures, in 9 min 4 s. The stop at 4.75 us therefore belonged to the
-old bgood edge, but the deck keeps the option, which shortened the run.
+old bgood edge. The deck keeps the option, with which the run took less time
+in these two runs (the machine was shared, so the times are rough).
 
 Wake bench
 ----------
