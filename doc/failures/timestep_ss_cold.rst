@@ -22,7 +22,7 @@ With 100 aF from every node to ground (``.options cshunt=1e-16``, as the wake
 deck has) the run went through: 0 wrong bits after rdy, powerup_us 1.203, in
 6 min 25 s (`signoff sim`, with the comparator check in bgood). The same deck
 without the option, run in ngspice from that folder, also went through with
-the same figures, in 9 min 4 s. The stop at 4.75 us therefore belonged to the
+the same figures, in 9 min 4 s. The stop at 4.75 us came with the
 old bgood edge. The deck keeps the option, with which the run took less time
 in these two runs (the machine was shared, so the times are rough).
 
