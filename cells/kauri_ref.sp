@@ -31,7 +31,7 @@ xcsx sx pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * branch current sense
 xms sx vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3
-xmu sx pd vdd vdd sg13_lv_pmos w=0.4u l=20u ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; trips at 27 to 67 % of the branch current over the corners
+xmu sx pd vdd vdd sg13_lv_pmos w=0.4u l=40u ad=0.136p as=0.136p pd=1.48u ps=1.48u  ; weak pull-up that stays below the branch current up to 1.32 V at -40 C
 xcs sx vss cap_cmim w=7u l=7u  ; holds the kick through the charge that vd2 dumps on release
 
 * start-up kick
