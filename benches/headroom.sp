@@ -1,6 +1,7 @@
 kauri-slicer comparator tail headroom with both inputs at the top of the range, and the pair at the floor
 
 .param vin_top=0.65 vin_mid=0.40 vin_floor=0.10 vstep=1m
+.param tail_fingers=32
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,6 +28,12 @@ xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd
 
 xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
 
+* tail finger replica, drain held at the slice's tail
+* the extracted slice renumbers its devices, so the tail current and vdss are read from this copy
+xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as one tail finger of the slice
+etail_copy tail_copy 0 xslice.tail 0 1
+vtail_fingers fingers 0 {tail_fingers}
+
 .control
 set ok = 1
 
@@ -40,7 +47,7 @@ let vin_mid_step = v(mid) + v(step)
 set vin_mid_step = "$&vin_mid_step"
 let vin_floor_step = v(floor) + v(step)
 set vin_floor_step = "$&vin_floor_step"
-let id_mid = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+let id_mid = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 set id_mid = "$&id_mid"
 let split_mid = v(xslice.d2) - v(xslice.d1)
 set split_mid = "$&split_mid"
@@ -53,7 +60,7 @@ set gain_mid = "$&gain_mid"
 alter vc1 dc = $vin_floor
 alter vc2 dc = $vin_floor
 op
-let id_floor = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+let id_floor = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 set id_floor = "$&id_floor"
 let split_floor = v(xslice.d2) - v(xslice.d1)
 set split_floor = "$&split_floor"
@@ -66,10 +73,10 @@ set gain_floor = "$&gain_floor"
 alter vc1 dc = $vin_top
 alter vc2 dc = $vin_top
 op
-let id_top = abs(@n.xslice.xt1.nsg13_lv_pmos[ids]) + abs(@n.xslice.xt2.nsg13_lv_pmos[ids])
+let id_top = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 let vsd = v(vdd) - v(xslice.tail)
 let vsg = v(xslice.tail) - v(c2)
-let vdsat = abs(@n.xslice.xt1.nsg13_lv_pmos[vdss])
+let vdsat = abs(@n.xtail_copy.nsg13_lv_pmos[vdss])
 let four_ut = 4*1.380649e-23*v(kelvin)/1.602177e-19
 
 * the margin is taken against the larger of the model's vdss and 4 U_T

@@ -15,5 +15,5 @@ as the device would.
 Fix. The wide devices of the headroom attempts are split into 4 um fingers
 (input units 24 fingers of 4 um by 0.5 um, tail and its diode 16 fingers of
 4 um by 1 um), and the attempts in the note on headroom at ss_cold were run
-that way. The drawn slice keeps its landed single-finger sizes, because the
-layout script draws single-finger devices only.
+that way. The drawn slice has the same fingers, each a single-finger device
+of its own (subcircuits kauri_slice_input and kauri_slice_tail).
