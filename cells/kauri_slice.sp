@@ -45,7 +45,7 @@ xf7 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68
 xf8 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
 .ends kauri_slice_input
 
-* eight tail fingers, 0.3 uA
+* eight tail fingers, 0.6 uA
 .subckt kauri_slice_tail drain gate vdd
 xf1 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 4 um fingers as the input pair
 xf2 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
