@@ -10,5 +10,5 @@ node to ground. The same run with maxord=2 stopped at the same time.
 The deck now puts 100 aF from every node to ground, as the wake deck does.
 A copy of the failed run with that one change (ngspice on the run folder)
 went through and decoded 0 errors in 64 bits. With the change in the deck,
-the rx bench at typ decoded 0 errors. The other corners have not been run
-with it.
+the rx bench decoded 0 errors at typ and at ss_cold. ff_hot and ss_hot_low
+have not been run with it.
