@@ -34,7 +34,7 @@ SIZES = {
     'kauri_src_cascode': {'xm': (5.0, 0.5)},
     'kauri_src': {'xclamp_ib': (0.5, 0.13), 'xclamp_bc': (0.5, 0.13), 'xclamp_nb': (0.3, 0.13),
                   'xnd': (1.0, 4.0), 'xnb': (1.0, 4.0), 'xpb': (0.5, 6.0), 'xfbc': (7.0, 7.0),
-                  'xcdump': (25.77, 25.77), 'xdin': (4.0, 1.0), 'xrst': (0.5, 0.13)},
+                  'xcdump': (25.77, 25.77), 'xdin': (96.0, 0.5), 'xrst': (0.5, 0.13)},
 }
 
 LAYERS = {
@@ -197,7 +197,7 @@ class Drawing:
         self.pcell('cmim', {'w': device.w * 1e-6, 'l': device.l * 1e-6}, x, y)
         return device
 
-    def tap(self, kind, x, y, net, direction):
+    def tap(self, kind, x, y, net, direction, pinned=True):
         x, y = snap(x), snap(y)
         size = 1.0 if kind == 'ntap1' else 0.78
         if kind == 'ntap1':
@@ -211,7 +211,8 @@ class Drawing:
         else:
             self.pcell(kind, {'w': f'{size:g}u', 'l': f'{size:g}u'}, x, y)
         self.square('m1', x + size / 2, y + size / 2, 0.29)
-        self.pin(net, x + size / 2, y + size / 2, direction)
+        if pinned:
+            self.pin(net, x + size / 2, y + size / 2, direction)
         return size
 
     def dummy(self, name, model, w, l, net):
@@ -507,6 +508,13 @@ def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False, track=None):
         well_net = pmos_device.nets[3]
         x_tap = x_pmos - 2.0
         drawing.tap('ntap1', x_tap, y, well_net, 'up')
+
+        # a tall device needs a well tie within 20 um of every point, joined on Metal1
+        rungs = int(pmos_device.w // 15.0)
+        for k in range(1, rungs + 1):
+            drawing.tap('ntap1', x_tap, y + 15.0 * k, well_net, 'up', pinned=False)
+        if rungs:
+            drawing.box('m1', x_tap + 0.1, y + 0.1, x_tap + 0.9, y + 15.0 * rungs + 0.9)
         drawing.box('nwell', x_tap - 0.3, y - 0.4, x_pmos + pmos_device.l + 0.68 + 0.4, y + pmos_device.w + 0.4)
         x_reset = x_pmos + pmos_device.l + 0.68 + 1.4
     else:
