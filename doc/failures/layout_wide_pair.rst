@@ -41,10 +41,10 @@ gate track, so no core_decode item failed. With a track per unit the cut leaves
 that unit's fingers and reset switch floating, and the core bench gave 10 wrong
 decisions in 20 at every corner.
 
-Not fixed
----------
+Dump unit left at the old gate load
+-----------------------------------
 
-The rest of the shift sits in the extracted source together with the wide
+The rest of the shift sat in the extracted source together with the wide
 pair. Copies of the threshold run at typ, with the search widened to 0.40 to
 0.53, gave:
 
@@ -70,5 +70,21 @@ pair. Copies of the threshold run at typ, with the search widened to 0.40 to
      - extracted
      - -1.72 %
 
-With the landed input units the extracted source alone moved the threshold to
--0.47 %. Its cause has not been found.
+The source's dump unit stands in for a c2 unit while output 2 is not steered
+to a slice, so that out2 (about 80 fF of wiring) carries the same voltage
+into C2 at the pin's rising edge as it carries out at the falling edge. Its
+gate load was still the landed input unit, 4 um by 1 um, against 24 fingers
+of 4 um by 0.5 um on every slice unit, so the dump ended each low time at a
+higher voltage than C2 and out2 brought the difference into C2. With the
+source's x1 and x2 tracks guarded (see the note on routing and the
+threshold) the bench at typ gave -1.41 %. The same run with only the
+extracted dump device changed to 96 um by 0.5 um gave +0.28 %.
+
+The dump load is now one 96 um by 0.5 um finger with its source, drain and
+well on vdd. It carries no current, so the narrow-finger rule of the input
+pair does not apply, and its well has a tie every 15 um along the finger
+for the latch-up rule. Drawn and extracted, the threshold bench at typ gave
++0.28 % (``signoff sim signoff/kauri.toml threshold --samples 0``), and
+``signoff run signoff/core.toml`` passed. The finger sits in the dump
+column beside the slices and raises the source's bounding box to
+75,484 um2.
