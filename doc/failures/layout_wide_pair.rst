@@ -80,11 +80,40 @@ source's x1 and x2 tracks guarded (see the note on routing and the
 threshold) the bench at typ gave -1.41 %. The same run with only the
 extracted dump device changed to 96 um by 0.5 um gave +0.28 %.
 
-The dump load is now one 96 um by 0.5 um finger with its source, drain and
-well on vdd. It carries no current, so the narrow-finger rule of the input
-pair does not apply, and its well has a tie every 15 um along the finger
-for the latch-up rule. Drawn and extracted, the threshold bench at typ gave
-+0.28 % (``signoff sim signoff/kauri.toml threshold --samples 0``), and
-``signoff run signoff/core.toml`` passed. The finger sits in the dump
-column beside the slices and raises the source's bounding box to
-75,484 um2.
+The dump load is now one finger with its source, drain and well on vdd. It
+carries no current, so the narrow-finger rule of the input pair does not
+apply, and its well has a tie every 15 um along the finger for the latch-up
+rule. A 96 um finger, the full area of an input unit, overshot, because the
+slice's pair is bootstrapped by its tail and shows less gate capacitance than
+a device with its channel tied to vdd. The threshold bench (``--samples 0``,
+core extracted) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dump load
+     - typ
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+   * - 4 um by 1 um
+     - -1.41 %
+     -
+     -
+     - -2.16 %
+   * - 96 um by 0.5 um
+     - +0.28 %
+     - +0.09 %
+     - +0.47 %
+     - +1.59 %
+   * - 68 um by 0.5 um
+     - -0.09 %
+     - -0.28 %
+     - -0.09 %
+     - +0.84 %
+
+With the 96 um load the rx bench at ss_hot_low decoded six ones of slice b as
+zeros at 4 %. With 68 um it decoded the pattern with no error at ss_hot_low
+and at typ (``signoff sim signoff/kauri.toml rx --at alpha_pct=4 --at
+f_mhz=6``), and 68 um is kept. ``signoff run signoff/core.toml`` passed with
+the 96 um finger; the 68 um finger is checked by CI.
