@@ -369,3 +369,54 @@ signoff corners is therefore at ff_hot (0.988 V), not at ss_hot_low. The
 ss_cold_high and ff_cold_high_wcs values come from runs that decoded nothing
 and are no figure of the working receiver. The ff_hot_low value covers the run
 up to its stop only.
+
+Reruns after the reference and slice changes
+--------------------------------------------
+
+The figures above are from the circuit at commit 09372b2. Since then the
+reference's branch-current sense has a 40 um pull-up (it toggled bgood at
+1.32 V and -40 C, see the note in doc/failures), bgood waits for a copy of the
+comparator's input stage, the slice's input pair is widened and the source's
+routing and dump load changed. Only the benches below were run again at the
+crossings, each as ``signoff sim -j 1 crossings/kauri.toml BENCH --corner
+CROSSING --samples 0`` (rx with ``--at alpha_pct=4 --at f_mhz=6``). The
+startup runs were made at commit e0759eb, before the slice was widened and
+before bgood's comparator copy was scaled to it. The other runs were made at
+commit 734abe6, two at a time beside a CI run. The rest of the table above
+has not been rerun on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - crossing
+     - result
+   * - startup
+     - ss_cold_high
+     - startup_us 0.629, met (2 us)
+   * - startup
+     - ff_cold_high_wcs
+     - startup_us 0.613, met
+   * - startup
+     - ss_cold_low_bcs
+     - startup_us 0.698, met
+   * - startup
+     - ff_hot_low
+     - startup_us 0.571, met
+   * - threshold
+     - ff_cold_high_wcs
+     - threshold_pct -0.469
+   * - threshold
+     - ss_cold_high
+     - no figure: the operating point failed (time step too small)
+   * - powerup
+     - ss_cold_high
+     - no figure: stopped on the time step at 4.94 us (node pin)
+   * - rx
+     - ss_cold_high
+     - no figure: not finished within the bench's 12 minutes, with a CI run
+       sharing the machine
+   * - rx
+     - ff_cold_high_wcs
+     - no figure: not finished within the bench's 12 minutes, with a CI run
+       sharing the machine
