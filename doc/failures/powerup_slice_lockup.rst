@@ -104,3 +104,26 @@ In the same ramps bgood also crossed half the supply for a moment at a supply
 far too low for the logic: at 0.43 V (ff_hot) and 0.62 V (ss_hot_low) before
 the fix, and at 0.45 V (ff_hot) after it. It fell again within about 0.2 us
 each time. This is not mended.
+
+Copy scaled to the widened slice
+--------------------------------
+
+When the slice's pair was widened (24 fingers of 4 um by 0.5 um a unit, a
+tail of 32 fingers of 4 um by 1 um and a bias diode of 16), the copy's two
+8 um tail units on ib_cmp_b would have carried an eighth of their current. A
+quarter-size copy (eight tail fingers, sink of 0.43 of xm3 by length) was
+tried first. In CI at ss_cold the rx bench then decoded nothing (31 errors,
+C2 never above 0.06 V), because bgood never rose. A probe run of the startup
+deck at ss_cold, with the comparator outputs loaded by the slice's own diode,
+showed the copy's drain held low with 0.414 uA in both the copy and its sink,
+so the sink took more than 85 % of the copy's tail. A 1 um by 7 um sink is no
+true 0.43 of a 1 um by 3 um device at ss_cold.
+
+The copy is now one whole slice stage (the 128 um tail and three 96 um input
+units, each as a multi-finger kit device, since kauri_ref stays a schematic)
+with the first copy's sinks of 1.7 unit currents, so its ratio is again two
+diode units of tail against 1.7 reference units. The startup bench, with the
+comparator outputs now on 64 um diodes as the slice's, gave bgood 0.195 us
+(typ), 0.356 us (ss_cold), 0.309 us (ff_hot) and 0.258 us (ss_hot_low) after
+pd release, and reference_startup 0.568 to 0.702 us (``signoff sim
+signoff/kauri.toml startup``).
