@@ -1,7 +1,7 @@
 kauri-slicer comparator tail headroom with both inputs at the top of the range, and the pair at the floor
 
 .param vin_top=0.65 vin_mid=0.40 vin_floor=0.10 vstep=1m
-.param tail_fingers=32
+.param tail_fingers=2
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -28,9 +28,9 @@ xld_b ib_cmp_b ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd
 
 xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
 
-* tail finger replica, drain held at the slice's tail
+* tail unit replica, drain held at the slice's tail
 * the extracted slice renumbers its devices, so the tail current and vdss are read from this copy
-xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as one tail finger of the slice
+xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; as one of the slice's two tail units
 etail_copy tail_copy 0 xslice.tail 0 1
 vtail_fingers fingers 0 {tail_fingers}
 

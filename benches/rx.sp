@@ -28,9 +28,9 @@ cdclk dclk 0 20f
 crdy rdy 0 20f
 
 * tolerance eased from the configuration's 1e-4, which took about twice the
-* time; 100 aF from every node to ground, as in the wake deck, keeps the looser
-* run off the time-step stops that it met at ss_cold and ff_hot
-.options reltol=1e-3 cshunt=1e-16
+* time; 10 aF from every node to ground keeps the looser run off the time-step
+* stops that it met without them at ss_cold and ff_hot
+.options reltol=1e-3 cshunt=1e-17
 .tran 1n {tstop}
 
 .control

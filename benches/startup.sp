@@ -26,8 +26,8 @@ vsrc load_src src 0
 vcmp_a load_a cmp_a 0
 vcmp_b load_b cmp_b 0
 xload_src load_src load_src vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as the source's own diode
-xload_a load_a load_a vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=21.76p as=21.76p pd=138.88u ps=138.88u  ; as the comparator's own diode, 16 fingers of 4 um
-xload_b load_b load_b vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ad=21.76p as=21.76p pd=138.88u ps=138.88u  ; as the comparator's own diode, 16 fingers of 4 um
+xload_a load_a load_a vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as the comparator's own diode
+xload_b load_b load_b vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as the comparator's own diode
 xw_src src 0 cparasitic c=20f  ; route to the source
 xw_cmp_a cmp_a 0 cparasitic c=20f  ; route to slice a
 xw_cmp_b cmp_b 0 cparasitic c=20f  ; route to slice b

@@ -83,11 +83,12 @@ xhu starved vgp vdd vdd sg13_lv_pmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.6
 xhb hb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; replica gate low in power-down
 xhs starved pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; starved high in power-down
 
-* comparator input stage with every input at the top of c2's range, as one slice
-xqt qt ib_cmp_b vdd vdd sg13_lv_pmos w=128u l=1u ng=32 ad=43.52p as=43.52p pd=266.88u ps=266.88u  ; the slice's tail, on its bias
-xqi1 qd rd qt qt sg13_lv_pmos w=96u l=0.5u ng=24 ad=32.64p as=32.64p pd=200.16u ps=200.16u  ; the slice's input unit
-xqi2 qd rd qt qt sg13_lv_pmos w=96u l=0.5u ng=24 ad=32.64p as=32.64p pd=200.16u ps=200.16u  ; the slice's input unit
-xqi3 qd rd qt qt sg13_lv_pmos w=96u l=0.5u ng=24 ad=32.64p as=32.64p pd=200.16u ps=200.16u  ; the slice's input unit
+* comparator input stage with every input at the top of c2's range
+xqt1 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
+xqt2 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
+xqi1 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqi2 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqi3 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
 xqs1 qd vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3
 xqs2 qd vbn vsn vss sg13_lv_nmos w=1u l=4.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.7 of xm3 by length, so qd is high above 85 % of the tail current
 xqc qd pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; low in power-down

@@ -33,38 +33,10 @@ xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps
 xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; as the inverter
 .ends kauri_slice_nor2
 
-* eight input fingers, one third of a unit's input device
-.subckt kauri_slice_input drain gate tail
-xf1 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 4 um, since the model gives a wider single finger less current per um
-xf2 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf3 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf4 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf5 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf6 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf7 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf8 drain gate tail tail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-.ends kauri_slice_input
-
-* eight tail fingers, 0.6 uA
-.subckt kauri_slice_tail drain gate vdd
-xf1 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 4 um fingers as the input pair
-xf2 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf3 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf4 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf5 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf6 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf7 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-xf8 drain gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; as xf1
-.ends kauri_slice_tail
-
 * one capacitor unit with its input device and reset switch
-* 96 um by 0.5 um at 0.8 uA sits deep in weak inversion, so the pair keeps the tail
-* saturated with both inputs at 0.65 V on a 1.08 V supply. Its 48 um2 give about 0.3 mV sigma.
 .subckt kauri_slice_unit top drain tail rst vss
 xc top vss cap_cmim w=25.77u l=25.77u  ; 1 pF
-xin1 drain top tail kauri_slice_input
-xin2 drain top tail kauri_slice_input
-xin3 drain top tail kauri_slice_input
+xin drain top tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 0.8 uA in weak inversion, 4 um2 for about 1.1 mV sigma
 xrst top rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears 1 pF in a few ns
 .ends kauri_slice_unit
 
@@ -85,14 +57,10 @@ xiint int intn vdd vss kauri_slice_inv
 xidec dec decn vdd vss kauri_slice_inv
 xlen decn pd len vdd vss kauri_slice_nor2
 
-* tail bias, 1.2 uA in, 2.4 uA out, 64 um diode and 128 um tail in 4 um fingers
-* weak inversion, so the tail saturates within about 4 U_T
-xbd1 ib ib vdd kauri_slice_tail
-xbd2 ib ib vdd kauri_slice_tail
-xt1 tail ib vdd kauri_slice_tail
-xt2 tail ib vdd kauri_slice_tail
-xt3 tail ib vdd kauri_slice_tail
-xt4 tail ib vdd kauri_slice_tail
+* tail bias, 1.2 uA in, 2.4 uA out
+xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; weak inversion, small saturation voltage
+xt1 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
+xt2 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
 xcib ib pdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; tail off in power-down
 
 * capacitors, two units on c1 and one on c2

@@ -115,7 +115,7 @@ xs2d out2 dump e2d pd2 vdd vss kauri_src_tgate
 
 * dump unit, loaded as a c2 node
 xcdump dump vss cap_cmim w=25.77u l=25.77u  ; 1 pF, as one c2 unit
-xdin vdd dump vdd vdd sg13_lv_pmos w=68u l=0.5u ng=1 ad=23.12p as=23.12p pd=136.68u ps=136.68u  ; the input unit's gate load as it integrates, less than its 96 um because the tail bootstraps the pair; no current, so one finger serves
+xdin vdd dump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; gate load of one comparator input unit
 
 * dump reset while output 2 feeds a c2, or in power-down
 xrq dreq e2d rqn vdd vss kauri_src_nor2

@@ -18,12 +18,10 @@ SIZES = {
     'kauri_slice_nand2': {'xp?': (0.6, 0.13), 'xn?': (0.6, 0.13)},
     'kauri_slice_nand3': {'xp?': (0.6, 0.13), 'xn?': (0.9, 0.13)},
     'kauri_slice_nor2': {'xp?': (1.2, 0.13), 'xn?': (0.3, 0.13)},
-    'kauri_slice_input': {'xf?': (4.0, 0.5)},
-    'kauri_slice_tail': {'xf?': (4.0, 1.0)},
-    'kauri_slice_unit': {'xc': (25.77, 25.77), 'xrst': (0.5, 0.13)},
+    'kauri_slice_unit': {'xc': (25.77, 25.77), 'xin': (4.0, 1.0), 'xrst': (0.5, 0.13)},
     'kauri_slice_load': {'xm': (0.5, 8.0)},
     'kauri_slice_sink': {'xm': (0.5, 8.0)},
-    'kauri_slice': {'xcib': (0.5, 0.13), 'xcd?': (0.3, 0.13),
+    'kauri_slice': {'xbd': (8.0, 1.0), 'xt?': (8.0, 1.0), 'xcib': (0.5, 0.13), 'xcd?': (0.3, 0.13),
                     'xl?': (1.0, 0.5), 'xr?': (0.5, 0.13)},
     'kauri_src_inv': {'xp': (0.6, 0.13), 'xn': (0.3, 0.13)},
     'kauri_src_nand2': {'xp?': (0.6, 0.13), 'xn?': (0.6, 0.13)},
@@ -34,7 +32,7 @@ SIZES = {
     'kauri_src_cascode': {'xm': (5.0, 0.5)},
     'kauri_src': {'xclamp_ib': (0.5, 0.13), 'xclamp_bc': (0.5, 0.13), 'xclamp_nb': (0.3, 0.13),
                   'xnd': (1.0, 4.0), 'xnb': (1.0, 4.0), 'xpb': (0.5, 6.0), 'xfbc': (7.0, 7.0),
-                  'xcdump': (25.77, 25.77), 'xdin': (68.0, 0.5), 'xrst': (0.5, 0.13)},
+                  'xcdump': (25.77, 25.77), 'xdin': (4.0, 1.0), 'xrst': (0.5, 0.13)},
 }
 
 LAYERS = {
@@ -197,7 +195,7 @@ class Drawing:
         self.pcell('cmim', {'w': device.w * 1e-6, 'l': device.l * 1e-6}, x, y)
         return device
 
-    def tap(self, kind, x, y, net, direction, pinned=True):
+    def tap(self, kind, x, y, net, direction):
         x, y = snap(x), snap(y)
         size = 1.0 if kind == 'ntap1' else 0.78
         if kind == 'ntap1':
@@ -211,8 +209,7 @@ class Drawing:
         else:
             self.pcell(kind, {'w': f'{size:g}u', 'l': f'{size:g}u'}, x, y)
         self.square('m1', x + size / 2, y + size / 2, 0.29)
-        if pinned:
-            self.pin(net, x + size / 2, y + size / 2, direction)
+        self.pin(net, x + size / 2, y + size / 2, direction)
         return size
 
     def dummy(self, name, model, w, l, net):
@@ -264,17 +261,6 @@ def row_span(drawing, items, gap=0.7):
             span += drawing.width(name) + gap
     first = 0.2 if (items[0][0] if isinstance(items[0], tuple) else items[0]) in ('ptap1', 'ntap1') else 0.0
     return span - first - (0.9 if first else gap)
-
-
-def with_taps(names, net, every):
-    """A row of fingers with a well tap at each end and after every few fingers, for the latch-up rule."""
-    tap = ('ntap1', {'net': net})
-    items = [tap]
-    for k, name in enumerate(names):
-        items.append(name)
-        if k % every == 0 and 0 < k < len(names) - 2:
-            items.append(tap)
-    return items + [tap]
 
 
 class Stack:
@@ -355,11 +341,8 @@ class Stack:
         return track_y + 0.1
 
 
-def draw_routes(drawing, stacks, x_limits, spines_at=None):
-    """Stubs on Metal2, one Metal3 track a net in each channel, Metal4 spines between channels.
-
-    A spine goes in the free column nearest the median of its net's pins, or nearest spines_at[net].
-    """
+def draw_routes(drawing, stacks, x_limits):
+    """Stubs on Metal2, one Metal3 track a net in each channel, Metal4 spines between channels."""
     channels = [channel for stack in stacks for channel in stack.channels]
     guarded = {net for stack in stacks for net in stack.guarded}
     spans = {}
@@ -420,7 +403,7 @@ def draw_routes(drawing, stacks, x_limits, spines_at=None):
         y_low = min(t for t, _ in tracks) - 0.6
         y_high = max(t for t, _ in tracks) + 0.6
         xs = sorted(x for _, xs in tracks for x in xs)
-        want = (spines_at or {}).get(net, xs[len(xs) // 2])
+        want = xs[len(xs) // 2]
         first, last = allowed.get(net, (low_x, high_x))
         first, last = max(first, low_x), min(last, high_x)
         candidates = sorted(range(int(first / TRACK) + 1, int(last / TRACK)), key=lambda k: abs(k * TRACK - want))
@@ -482,12 +465,11 @@ def draw_shield(drawing, x, cap_y, length):
         drawing.square('tv1', x, via_y, VIAS['tv1'])
 
 
-def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False, track=None):
-    """One capacitor unit: cap_cmim below, its reset switch and any input PMOS above, baseline y.
+def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False):
+    """One capacitor unit: cap_cmim below, its input PMOS and reset switch above, baseline y.
 
     The top plate leaves downwards on TopMetal1 to the cell edge STUB below the MIM, and upwards
-    to the via stack that feeds the PMOS gate, or the channel above when pmos is None, and the
-    reset drain. Every unit is drawn alike.
+    to the via stack that feeds the PMOS gate and the reset drain. Every unit is drawn alike.
     """
     device = drawing.devices[cap]
     cap_y = y - 30.0
@@ -500,28 +482,17 @@ def draw_unit(drawing, cx, y, cap, pmos, reset, dummy=False, track=None):
     drawing.stack(cx, via_y, 'm1', 'tm1')
 
     # input pmos, gate on the unit's top net straight above the stack
-    if pmos:
-        pmos_device = drawing.devices[pmos]
-        x_pmos = cx - 0.34 - pmos_device.l / 2
-        drawing.mos(pmos, x_pmos, y, gate='bot', custom=('g',))
-        drawing.box('m1', cx - 0.155, via_y, cx + 0.155, y - 0.45)
-        well_net = pmos_device.nets[3]
-        x_tap = x_pmos - 2.0
-        drawing.tap('ntap1', x_tap, y, well_net, 'up')
-
-        # a tall device needs a well tie within 20 um of every point, joined on Metal1
-        rungs = int(pmos_device.w // 15.0)
-        for k in range(1, rungs + 1):
-            drawing.tap('ntap1', x_tap, y + 15.0 * k, well_net, 'up', pinned=False)
-        if rungs:
-            drawing.box('m1', x_tap + 0.1, y + 0.1, x_tap + 0.9, y + 15.0 * rungs + 0.9)
-        drawing.box('nwell', x_tap - 0.3, y - 0.4, x_pmos + pmos_device.l + 0.68 + 0.4, y + pmos_device.w + 0.4)
-        x_reset = x_pmos + pmos_device.l + 0.68 + 1.4
-    else:
-        drawing.pin(track or device.nets[0], cx, via_y, 'up', via1=False)
-        x_reset = cx + 2.24
+    pmos_device = drawing.devices[pmos]
+    x_pmos = cx - 0.34 - pmos_device.l / 2
+    drawing.mos(pmos, x_pmos, y, gate='bot', custom=('g',))
+    drawing.box('m1', cx - 0.155, via_y, cx + 0.155, y - 0.45)
+    well_net = pmos_device.nets[3]
+    x_tap = x_pmos - 2.0
+    drawing.tap('ntap1', x_tap, y, well_net, 'up')
+    drawing.box('nwell', x_tap - 0.3, y - 0.4, x_pmos + pmos_device.l + 0.68 + 0.4, y + pmos_device.w + 0.4)
 
     # reset switch, drain down to the stack on Metal2, gate jogged clear of the source
+    x_reset = x_pmos + pmos_device.l + 0.68 + 1.4
     terminals = drawing.mos(reset, x_reset, y, gate='top', sd='top', swap=True, jog=-0.55, custom=('d',))
     drain_x = terminals['strip_d']
     drawing.square('m1', drain_x, y + 0.15, 0.29)
@@ -542,24 +513,20 @@ def build_slice(layout, schematic):
     margin = 4.0
     unit_names = ['xd0', 'xu1a', 'xu2', 'xu1b', 'xd1']
     centres = [margin + 0.6 + k * CAP_PITCH + 25.77 / 2 for k in range(5)]
+    unit = drawing.devices['xu1a.xin']
     for k in (0, 4):
         prefix = unit_names[k]
         drawing.devices[prefix + '.xc'] = Device.__new__(Device)
         dummy_cap = drawing.devices[prefix + '.xc']
         dummy_cap.name, dummy_cap.cell, dummy_cap.local, dummy_cap.model = prefix + '.xc', 'dummy', 'xc', 'cap_cmim'
         dummy_cap.nets, dummy_cap.w, dummy_cap.l = ['vss', 'vss'], 25.77, 25.77
+        drawing.dummy(prefix + '.xin', 'sg13_lv_pmos', unit.w, unit.l, 'vss')
         drawing.dummy(prefix + '.xrst', 'sg13_lv_nmos', 0.5, 0.13, 'vss')
     y_units = STUB + 30.0
-    middle = centres[2]
-
-    # every unit's fingers get a gate track of their own between grounded tracks, so c1 keeps twice
-    # the wiring of c2; the second c1 track reaches c1 through its unit's plate
-    tracks = {'xu1a': 'c1', 'xu2': 'c2', 'xu1b': 'c1_unit_b'}
 
     def row_units(dr, y):
         for k, prefix in enumerate(unit_names):
-            draw_unit(dr, centres[k], y, prefix + '.xc', None, prefix + '.xrst', dummy=k in (0, 4),
-                      track=tracks.get(prefix))
+            draw_unit(dr, centres[k], y, prefix + '.xc', prefix + '.xin', prefix + '.xrst', dummy=k in (0, 4))
         # bottom plates joined into one ground plane, shields between the plates
         cap_y = y - 30.0
         dr.box('m5', centres[0] - 25.77 / 2 - 0.6, cap_y - 0.6, centres[-1] + 25.77 / 2 + 0.6, cap_y + 26.37)
@@ -570,55 +537,9 @@ def build_slice(layout, schematic):
         dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
         dr.pin('vss', tab_x, cap_y + 11.0, 'up', via1=False)
 
-    # input fingers interleaved as 1a 2 1b 1b 2 1a, so the three units share one centroid
-    fingers = {prefix: sorted(name for name in drawing.devices if name.startswith(prefix + '.xin'))
-               for prefix in unit_names[1:4]}
-    inputs = [fingers[prefix].pop() for _ in range(len(fingers['xu2']) // 2)
-              for prefix in ('xu1a', 'xu2', 'xu1b', 'xu1b', 'xu2', 'xu1a')]
-    for name in inputs:
-        drawing.devices[name].nets[1] = tracks[name.split('.')[0]]
-    finger = drawing.devices[inputs[0]]
-    input_dummies = [drawing.dummy(f'xdi{k}', 'sg13_lv_pmos', finger.w, finger.l, 'tail') for k in range(2)]
-    input_row = with_taps([input_dummies[0]] + inputs + [input_dummies[1]], 'tail', 12)
-
-    # no gate of c2 may fall beside the stack of a c1 unit, nor the reverse, or the channel has no track order
-    stacks = [(centres[k], tracks[unit_names[k]]) for k in (1, 2, 3)]
-
-    def crossing(start):
-        x = start
-        for item in input_row:
-            if item[0] == 'ntap1':
-                x += 2.1
-                continue
-            gate_x = x + 0.34 + finger.l / 2
-            if any(abs(gate_x - cx) < 0.45 and net != drawing.devices[item].nets[1] for cx, net in stacks):
-                return True
-            x += drawing.width(item) + 0.7
-        return False
-
-    centred = middle - row_span(drawing, input_row) / 2 - 0.2
-    x_inputs = min((centred + step * 0.01 for step in range(-190, 190) if not crossing(centred + step * 0.01)),
-                   key=lambda x: abs(x - centred))
-
-    def row_inputs(dr, y):
-        x = place_row(dr, y, input_row, x_inputs, gate='bot')
-        dr.box('nwell', x_inputs - 0.1, y - 0.4, x - 0.6, y + finger.w + 0.4)
-
-    # tail and bias diode fingers as tail, diode, tail, with end dummies
-    tail_fingers = sorted(name for name in drawing.devices if name.startswith('xt'))
-    diode_fingers = sorted(name for name in drawing.devices if name.startswith('xbd'))
-    tails = [name for diode in diode_fingers for name in (tail_fingers.pop(), diode, tail_fingers.pop())]
-    tail_finger = drawing.devices[tails[0]]
-    tail_dummies = [drawing.dummy(f'xdt{k}', 'sg13_lv_pmos', tail_finger.w, tail_finger.l, 'vdd') for k in range(2)]
-    tail_row = with_taps([tail_dummies[0]] + tails + [tail_dummies[1]], 'vdd', 12)
-    x_tails = middle - row_span(drawing, tail_row) / 2 - 0.2
-
-    def row_tails(dr, y):
-        x = place_row(dr, y, tail_row, x_tails, gate='top')
-        dr.box('nwell', x_tails - 0.1, y - 0.4, x - 0.6, y + tail_finger.w + 0.4)
-
     dummy_load = drawing.dummy('xdl0', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
     dummy_load2 = drawing.dummy('xdl1', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
+    middle = centres[2]
 
     # loads and sinks mirrored about the c2 unit, drains of the sinks facing the middle
     def row_loads(dr, y):
@@ -644,7 +565,7 @@ def build_slice(layout, schematic):
                ('xqa.xpa', 'xqa.xna'), ('xqa.xpb', 'xqa.xnb'),
                ('xqb.xpa', 'xqb.xna'), ('xqb.xpb', 'xqb.xnb'), ('xqb.xpc', 'xqb.xnc'), 'tap',
                ('xo1.xp', 'xo1.xn'), ('xo2.xp', 'xo2.xn'), 'tap']
-    tail_pmos = ['xcib']
+    tail_pmos = ['xbd', 'xt1', 'xt2', 'xcib']
     x_logic = x_latch + latch_width + 3.0
     x_tail = x_latch - 3.0 - sum(drawing.width(n) + 0.7 for n in tail_pmos) - 2.0
 
@@ -686,14 +607,12 @@ def build_slice(layout, schematic):
         place_row(dr, y, ['xcd1', 'xcd2', ('ptap1', {'net': 'vss', 'direction': 'up'})], x + 1.0, gate='bot')
         place_row(dr, y, [('ptap1', {'net': 'vss', 'direction': 'up'})], x_latch - 2.0, gate='bot')
 
-    stack = Stack(drawing, None, guarded=tuple(tracks.values()))
-    top = stack.build(y_units, [row_units, 'channel', row_inputs, 'channel', row_tails, 'channel', row_loads,
-                                'channel', row_pmos, 'channel', row_nmos, 'channel'])
+    stack = Stack(drawing, None)
+    top = stack.build(y_units, [row_units, 'channel', row_loads, 'channel', row_pmos, 'channel', row_nmos,
+                                'channel'])
     drawing.check_complete()
     width = max(centres[-1] + 13.5, drawing.cell.dbbox().right) + 1.0
-    # preamp outputs rise on either side of the latch, so that xa and xb see alike
-    spines = {'d1': x_latch - 1.0, 'd2': x_latch + latch_width + 1.0}
-    labelled = draw_routes(drawing, [stack], (1.0, width - 1.0), spines)
+    labelled = draw_routes(drawing, [stack], (1.0, width - 1.0))
 
     # c1 joining wire over the c2 plate, and the ports at the bottom edge
     cap_y = STUB
