@@ -1,6 +1,9 @@
 Headroom bench on the extracted slice
 =====================================
 
+The widened pair described here is not in the product, for the time its
+simulation takes (see the note on the widened pair left out).
+
 The headroom bench read the tail current and its saturation voltage from the
 slice's own tail devices by instance name (``@n.xslice.xt1.nsg13_lv_pmos[ids]``
 and ``[vdss]``). Magic renumbers the devices of an extracted cell, so with the

@@ -1,6 +1,9 @@
 Comparator headroom at ss_cold
 ==============================
 
+The widened pair described here is not in the product, for the time its
+simulation takes (see the note on the widened pair left out).
+
 The project rows headroom_margin and headroom_current hold the comparator's
 tail in saturation with both inputs at 0.65 V. The landed slice missed at
 ss_hot_low (-96 mV margin, -35 % current) and at ss_cold (-78 mV, -64 %),

@@ -1,6 +1,9 @@
 Drawing the wide comparator pair
 ================================
 
+The widened pair described here is not in the product, for the time its
+simulation takes (see the note on the widened pair left out).
+
 The slice's input units (24 fingers of 4 um by 0.5 um each) and its tail and
 bias diode (32 and 16 fingers of 4 um by 1 um) are drawn as single-finger
 devices in two rows above the capacitor row. The input row interleaves the

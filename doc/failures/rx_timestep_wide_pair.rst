@@ -1,6 +1,9 @@
 Receiver bench stopped on the time step with the wide pair
 ==========================================================
 
+The widened pair described here is not in the product, for the time its
+simulation takes (see the note on the widened pair left out).
+
 With the wide comparator pair drawn and the core extracted, the rx bench at
 ss_cold (``signoff sim signoff/kauri.toml rx --corner ss_cold --at alpha_pct=4
 --at f_mhz=6``) stopped at 7.40 us with "Timestep too small" (step 1.25e-21 s,

@@ -1,6 +1,9 @@
 Comparator input units drawn as one wide finger
 ===============================================
 
+The widened pair described here is not in the product, for the time its
+simulation takes (see the note on the widened pair left out).
+
 The first attempt at the headroom fix widened the comparator's input units and
 tail devices as single fingers (32 to 80 um). The headroom bench got worse, not
 better: at ss_hot_low the tail current with both inputs at 0.65 V fell by 41 to
