@@ -44,3 +44,6 @@ as the landed 8 um tail device and counted twice.
    * - tail_current_ua
      - 2.3593
      - 2.3593
+
+With the landed slice back, the replica is one of its two 8 um by 1 um tail
+units and the bench multiplies its current by two.
