@@ -219,20 +219,19 @@ the core, described in the README.
        a supply ramp with pd low, rdy rose at ff_hot with the supply at 0.74 V
        and the next bit was wrong.
      - blocks decode and wake at 1.08 V
-     - bgood is the AND of three senses in kauri_ref: the branch current, a
+     - bgood is the AND of four senses in kauri_ref: the branch current, a
        copy of the loop's second branch with twice its resistor (the loop's
-       own headroom), and a cascoded unit copy of a source output with its own
-       diode and cascode bias, its drain into 813 um of rppd that puts the top
-       of C2's range across it, counted as up only while it delivers 85 % of
-       the reference current.
-     - Powerup bench (supply ramp, pd tied low, gate-level logic),
-       ``signoff sim signoff/kauri.toml powerup --corner ff_hot`` on the schematic
-       cells: 0 wrong bits after rdy, rdy at 4.46 us against 2.80 us before. The four
-       corners are in CI (row powerup_errors): with the core extracted, 0 at
-       typ and ss_hot_low, 8 at ff_hot, and a time-step stop at ss_cold, so the
-       row is listed as unmet. The crossings have not been run. Wake at
-       ss_hot_low: wake_us 1.211, no error after
-       rdy.
+       own headroom), a cascoded unit copy of a source output into 813 um of
+       rppd that puts the top of C2's range across it, counted as up only
+       while it delivers 85 % of the reference current, and a copy of the
+       comparator's input stage with its gates on that replica's drain,
+       counted as up only while it carries 85 % of its tail current.
+     - Powerup bench with the core extracted (``signoff sim
+       signoff/kauri.toml powerup``): before the comparator copy, 8 wrong bits
+       after rdy at ff_hot, because a slice's first compare at 0.92 V did not
+       resolve and the slice locked (C7). With it, 0 wrong bits at the four
+       corners, and bgood rises at 0.96 V at ff_hot instead of 0.79 V. The
+       crossings: see C3.
    * - R14
      - rdy on the first decided bit would present loads that were never
        integrated, and a trip at half current cannot show settling.
@@ -242,10 +241,11 @@ the core, described in the README.
        clear does not yet reset the dump unit or park output 1, because
        kauri_src was drawn unchanged; that part is listed as clear_park in the
        pending list.
-     - Wake bench in CI, core extracted: 1.211 us (typ), 1.128 us (ff_hot),
-       1.211 us (ss_hot_low), no error after rdy; the ss_cold run stopped on
-       the time step (row wake, listed). The 12 MHz wake deck
-       (``make wake12``) exists but has not been run.
+     - Wake bench, core extracted, ``signoff sim signoff/kauri.toml wake``:
+       1.211 us (typ), 1.294 us (ss_cold), 1.128 us (ff_hot), 1.335 us
+       (ss_hot_low), no error after rdy. ``make wake12`` (12 MHz, ss_cold,
+       every case held more than 3 us after release): wake_us 0.815, no
+       error after rdy (the 12 MHz wake page).
    * - R15
      - The headroom fix must hold at every corner, and a cut in current per
        unit would slow the preamp past 15 ns.
@@ -253,15 +253,17 @@ the core, described in the README.
      - Input units widened at constant current, with the tail in weak
        inversion. On the schematic, 96 um by 0.5 um in 4 um fingers met both
        rows at ss_hot_low (+57.7 mV, -1.6 %) and typ. ss_cold reached at most
-       +7.4 mV in three attempts (a note in doc/failures). The drawn slice
-       keeps the landed 4 um by 1 um units, because the layout script draws
-       single-finger devices only.
-     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, landed
-       slice on the schematic: rows headroom_margin and headroom_current miss
-       and are
-       listed. On the drawn slice the bench gives no value, because it reads
-       the tail devices by instance name. The highest V_C2 of the rx bench
-       at each corner has not been measured.
+       +7.4 mV in three attempts (a note in doc/failures). The widened units
+       were then drawn as 4 um single-finger devices and met both rows at
+       typ, ff_hot and ss_hot_low extracted, but made the whole-receiver
+       benches overrun their 12 minutes, so the product keeps the landed
+       4 um by 1 um units (a note in doc/failures).
+     - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, which now
+       reads a replica of the tail unit and so runs on the extracted slice:
+       rows headroom_margin and headroom_current miss on the landed slice and
+       are listed. Highest V_C2 of the rx bench (``c2_max_v``): 0.661 V
+       (typ), 0.344 V (ss_cold), 0.988 V (ff_hot), 0.800 V (ss_hot_low), the
+       ff_hot value from slice a in the preamble (the crossings page).
    * - R16
      - A switched logic rail floats in power-down where header and logic
        leakage balance.
@@ -281,12 +283,13 @@ the core, described in the README.
        estimated loads on c1a, c1b, c2a and c2b are gone from the top netlist
        and the threshold bench. Extracted, c1 and c2 of the slice carry 22.14
        and 10.77 fF to vss, and of the source 2.64 and 1.32 fF.
-     - Threshold bench, nominal, five bisection trials (0.094 % steps):
-       -0.094 % on the schematic and -0.469 % with both cells extracted at
-       typ; -0.656 % extracted at ss_cold. The shift of about 0.4 % is larger
-       than the 0.05 % budget. Most of the first shift (-1.41 %) came from the
-       latch nodes and was mended; the rest sits in the source and its cause
-       is not found (a note in doc/failures). core_decode: 0 errors at four
+     - Threshold bench, nominal, five bisection trials (0.094 % steps),
+       ``signoff sim signoff/kauri.toml threshold --samples 0``: +0.094 % on
+       the schematic and +0.094 % with both cells extracted at typ, -0.094 %
+       at ss_cold, +0.094 % at ff_hot and +0.656 % at ss_hot_low extracted.
+       The first drawing gave -1.41 % (latch nodes) and then -0.469 % (the
+       source's cascode nodes x1 and x2 beside the steering nets, C5); both
+       were mended (a note in doc/failures). core_decode: 0 errors at four
        corners.
    * - R18
      - Model agreement spends margin on the search resolution, the staircase
@@ -344,7 +347,12 @@ the core, described in the README.
      - closes the corners
      - ``make crossings`` runs each block's shortest bench at four crossings
        from crossings/kauri.toml.
-     - Not run yet.
+     - ``make crossings`` at commit 09372b2: edge and powerdown met at all
+       four crossings; at ss_cold_high and ff_cold_high_wcs every bench with
+       kauri_ref failed, because bgood toggled (C8). After that fix, startup
+       met at all four; threshold, rx and powerup at ss_cold_high still gave
+       no figure (operating point, time step, time-out), and the rest was not
+       rerun (the crossings page).
    * - C4
      - At ss_hot_low the wake bench's edge release fell 0.08 ns after the pin
        edge instead of 0.2 ns before it (release_lead_ns 166.59, one period
@@ -354,3 +362,49 @@ the core, described in the README.
        pin edge at each corner.
      - Wake bench at ss_hot_low, ``signoff sim signoff/kauri.toml wake
        --corner ss_hot_low``: release_lead_ns 166.59; at ff_hot 0.0749.
+   * - C5
+     - In the drawn source the steering nets pd2 and p2a ran beside the
+       cascode source nodes x1 and x2 with about 5 fF each, and each output-2
+       edge kicked a few fC into the connected capacitor.
+     - costs margin
+     - Grounded tracks beside x1, x2 and pd2, as beside out1 and out2.
+     - Threshold bench at typ with groups of extracted capacitors deleted,
+       then with the guarded layout: -0.469 % before, +0.094 % after, equal to
+       the schematic.
+   * - C6
+     - A widened input pair changes the gate load that the source's dump unit
+       must copy; left at the old load it moved the drawn threshold to
+       -1.41 % (typ) and -2.16 % (ss_hot_low).
+     - costs margin
+     - Only with the widened pair, which is not kept. The dump load was
+       sized with it (68 um by 0.5 um), and returned with the landed slice.
+     - Threshold bench, ``--samples 0``, with 4, 68 and 96 um dump loads (a
+       note in doc/failures).
+   * - C7
+     - A compare window that ends with the latch unresolved leaves the slice's
+       capacitors charged; the next integration takes the inputs above the
+       comparator's range, and the slice stays locked until pd.
+     - blocks decode after a supply dip or a compare beyond the input range
+     - At power-up, bgood's comparator copy (R13). In operation, none yet: the
+       capacitor reset waits for the latch in the drawn slice.
+     - Powerup bench at ff_hot (8 wrong bits before, 0 after). Threshold bench
+       at ss_hot_low, seed 17, core extracted: slice b locked with both
+       capacitors at 1.065 V, so threshold_sigma has no value there and is
+       listed.
+   * - C8
+     - At 1.32 V and -40 C the reference's sense pull-up came close to the
+       branch current, so the start-up kick and bgood toggled for the whole
+       run.
+     - blocks the receiver at the cold, high-supply crossings
+     - The pull-up's length went from 20 to 40 um.
+     - Startup bench at the four crossings and the four corners: 0.568 to
+       0.703 us, no stop (a note in doc/failures).
+   * - C9
+     - CI spent about 5 minutes at the end on the planted fault's rx run at
+       typ and about 6 minutes on the drawn core's configuration after the
+       receiver's.
+     - the 45 minute bound for CI
+     - The planted circuit fault is now a slip in kauri_st caught by
+       edge_delta, and the core's sign-off runs beside the receiver's on two
+       cores.
+     - CI, in the README.
