@@ -33,44 +33,43 @@ The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
 of one clean clone with an empty HOME on 8 cores on 2026-12-23, at the commit
-"make signoff runs both configurations". It took 41 minutes (2472 s) and
-251 core-minutes, against an aim of 30 minutes and 240 core-minutes. It ended
-in SIGNOFF FAIL for kauri.toml, because four rows below gave no value or
-missed and were not yet in the pending list; they now are. core.toml ended in
-SIGNOFF PASS. The real-number model is not built.
+"Pending rows for the landed slice" (0ae20dc). Its wall time, CPU time and
+verdict are given below the tables. The real-number model is not built.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
-| threshold_sigma, 20 seeds | 0.6 % | 0.440 (typ), 0.609 (ss_cold, a miss), 0.334 (ff_hot), 0.473 % (ss_hot_low, 19 of 20 seeds) | CI, threshold bench, core extracted |
-| noise, an estimate from .noise | 0.6 mV | 0.474 mV | CI, noise bench, core extracted |
-| power at 6 MHz, logic included | 70 uW | 54.4 uW | CI, power bench, core extracted, gate-level logic |
-| powerdown_current | 500 nA | 142.7 nA at ff_hot (worst), 1.7 nA at ss_cold | CI, powerdown bench, core extracted |
-| wake | 3 us | 1.211 (typ), 1.128 (ff_hot), 1.211 us (ss_hot_low), no error after rdy; no value at ss_cold (time-step stop) | CI, wake bench, core extracted |
-| reference_startup | 2 us | 0.56 to 0.68 us | CI, startup bench, schematic |
-| stretch_alpha2, stretch_12mhz (printed only) | 0 | 0 errors at every corner | CI, rx bench, core extracted |
+| threshold_sigma, 20 seeds | 0.6 % | 0.526 (typ), 0.806 (ss_cold, 19 seeds, a miss), 0.387 (ff_hot), 0.656 % (ss_hot_low, 19 seeds, a miss) | CI, threshold bench, core extracted |
+| noise, an estimate from .noise | 0.6 mV | 0.472 mV | CI, noise bench, core extracted |
+| power at 6 MHz, logic included | 70 uW | 56.6 uW | CI, power bench, core extracted, gate-level logic |
+| powerdown_current | 500 nA | 156.6 nA at ff_hot (worst), 1.8 nA at ss_cold | CI, powerdown bench, core extracted |
+| wake | 3 us | see below | CI, wake bench, core extracted |
+| reference_startup | 2 us | 0.568 to 0.703 us | CI, startup bench, schematic |
 | core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
-| logic_reset | 0 | 0 | CI, Icarus |
 | model rows, logic_bench, flow rows | | not built | |
 
 | project row | limit | figure | run |
 |---|---|---|---|
-| edge_delta | 0.25 ns | -0.133 ns worst (ss_cold) | CI, edge bench, schematic |
-| ck_pulse_margin | 0.05 ns | 1.41 ns worst (ff_hot) | CI, edge bench, schematic |
+| headroom_margin | 50 mV | +44.8 (typ), -77.5 (ss_cold), +207 (ff_hot), -95.7 mV (ss_hot_low), a miss | CI, headroom bench, core extracted |
+| headroom_current | 5 % | -4.0 (typ), -64.1 (ss_cold), -1.9 (ff_hot), -34.7 % (ss_hot_low), a miss | CI, headroom bench, core extracted |
+| floor_current, ss_cold | 5 % | +4.25 % | CI, headroom bench, core extracted |
+| floor_gain, ss_cold | 5 % | -22.5 %, a miss | CI, headroom bench, core extracted |
 | powerdown_latches | 50 mV | 0.0145 mV worst | CI, powerdown bench |
-| powerdown_current_low_supply, ff at 1.08 V, 85 C | 500 nA | 120.2 nA | CI, powerdown bench |
-| powerup_errors | 0 | 0 (typ, ss_hot_low), 8 (ff_hot, a miss), no value at ss_cold (time-step stop) | CI, powerup bench, core extracted, gate-level logic |
-| headroom and floor rows | | not measured on the drawn slice (see the pending list) | CI |
 
-| cell | area | extracted wiring |
-|---|---|---|
-| kauri_slice | 13,940 um2 | 361.2 fF |
-| kauri_src | 43,251 um2 | 882.2 fF |
+| cell | area |
+|---|---|
+| kauri_slice | 13,940 um2 |
+| kauri_src | 46,825 um2 |
 
-The drawn core moves the threshold by about -0.4 % (threshold bench, nominal:
--0.094 % on the schematic, -0.469 % extracted at typ). `make crossings`
-exists but has not been run, so doc/crossings.rst is not written yet; the
-12 MHz wake deck (`make wake12`) has not been run either.
+In the threshold bench one seed at ss_cold (16) and one at ss_hot_low (17)
+gave no bracket within 47 to 53 %. At ss_hot_low seed 17 locks slice b: its
+latch does not resolve at the top of the input range, so its capacitors are
+never reset (design review, C7). The highest V_C2 of the rx bench is
+0.644 V (typ), 0.396 V (ss_cold), 0.977 V (ff_hot) and 0.685 V (ss_hot_low).
+The crossings and the 12 MHz wake are recorded in doc/crossings.rst and
+doc/wake_12mhz.rst. A widened comparator pair met the headroom rows at three
+corners but made the whole-receiver benches overrun 12 minutes, and is not
+kept (doc/failures/wide_pair_not_kept.rst).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
