@@ -43,7 +43,7 @@ verdict are given below the tables. The real-number model is not built.
 | noise, an estimate from .noise | 0.6 mV | 0.472 mV | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 56.6 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 156.6 nA at ff_hot (worst), 1.8 nA at ss_cold | CI, powerdown bench, core extracted |
-| wake | 3 us | see below | CI, wake bench, core extracted |
+| wake | 3 us | 1.128 us at ff_hot, no error after rdy; time-step stops at typ, ss_cold and ss_hot_low (a miss) | CI, wake bench, core extracted |
 | reference_startup | 2 us | 0.568 to 0.703 us | CI, startup bench, schematic |
 | core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
 | model rows, logic_bench, flow rows | | not built | |
@@ -55,6 +55,7 @@ verdict are given below the tables. The real-number model is not built.
 | floor_current, ss_cold | 5 % | +4.25 % | CI, headroom bench, core extracted |
 | floor_gain, ss_cold | 5 % | -22.5 %, a miss | CI, headroom bench, core extracted |
 | powerdown_latches | 50 mV | 0.0145 mV worst | CI, powerdown bench |
+| powerup_errors | 0 | 0 at typ and ss_cold; a time-step stop at ff_hot (a miss) | CI, powerup bench, core extracted, gate-level logic |
 
 | cell | area |
 |---|---|
