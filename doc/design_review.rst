@@ -230,8 +230,9 @@ the core, described in the README.
        signoff/kauri.toml powerup``): before the comparator copy, 8 wrong bits
        after rdy at ff_hot, because a slice's first compare at 0.92 V did not
        resolve and the slice locked (C7). With it, 0 wrong bits at the four
-       corners, and bgood rises at 0.96 V at ff_hot instead of 0.79 V. The
-       crossings: see C3.
+       corners in separate runs, and bgood rises at 0.96 V at ff_hot instead
+       of 0.79 V. CI at 0ae20dc: 0 at typ and ss_cold and a time-step stop at
+       ff_hot, listed. The crossings: see C3.
    * - R14
      - rdy on the first decided bit would present loads that were never
        integrated, and a trip at half current cannot show settling.
@@ -243,7 +244,10 @@ the core, described in the README.
        pending list.
      - Wake bench, core extracted, ``signoff sim signoff/kauri.toml wake``:
        1.211 us (typ), 1.294 us (ss_cold), 1.128 us (ff_hot), 1.335 us
-       (ss_hot_low), no error after rdy. ``make wake12`` (12 MHz, ss_cold,
+       (ss_hot_low), no error after rdy, in separate runs before the
+       reference's longer pull-up and the source's guarded routing. CI at
+       0ae20dc: 1.128 us at ff_hot and time-step stops at the other three
+       corners, listed as unmet. ``make wake12`` (12 MHz, ss_cold,
        every case held more than 3 us after release): wake_us 0.815, no
        error after rdy (the 12 MHz wake page).
    * - R15
