@@ -33,8 +33,12 @@ The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
 of one clean clone with an empty HOME on 8 cores on 2026-12-23, at the commit
-"Pending rows for the landed slice" (0ae20dc). Its wall time, CPU time and
-verdict are given below the tables. The real-number model is not built.
+"Pending rows for the landed slice" (0ae20dc). It took 44.5 minutes (2668 s)
+and 298.6 core-minutes, against an aim of 30 minutes and 240 core-minutes. The
+longest bench was wake at ff_hot, 721 s (12.0 minutes). core.toml ended in
+SIGNOFF PASS and kauri.toml in SIGNOFF FAIL, because wake and powerup_errors
+stopped on the time step and were not yet in the pending list; they now are,
+and CI has not been rerun since. The real-number model is not built.
 
 | row | limit | figure | run |
 |---|---|---|---|
