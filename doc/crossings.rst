@@ -382,7 +382,9 @@ crossings, each as ``signoff sim -j 1 crossings/kauri.toml BENCH --corner
 CROSSING --samples 0`` (rx with ``--at alpha_pct=4 --at f_mhz=6``). The
 startup runs were made at commit e0759eb, before the slice was widened and
 before bgood's comparator copy was scaled to it. The other runs were made at
-commit 734abe6, two at a time beside a CI run. The rest of the table above
+commit 734abe6, two at a time beside a CI run, with the widened comparator
+pair that the product no longer has (see the note on the widened pair left
+out), so they are no figure of the present slice. The rest of the table above
 has not been rerun on the present circuit.
 
 .. list-table::
