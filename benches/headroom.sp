@@ -1,7 +1,7 @@
 kauri-slicer comparator tail headroom with both inputs at the top of the range, and the pair at the floor
 
 .param vin_top=0.65 vin_mid=0.40 vin_floor=0.10 vstep=1m
-.param tail_fingers=2
+.param tail_units=4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -30,9 +30,9 @@ xslice c1 c2 int dec ib_cmp_a pd q vdd vss kauri_slice
 
 * tail unit replica, drain held at the slice's tail
 * the extracted slice renumbers its devices, so the tail current and vdss are read from this copy
-xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; as one of the slice's two tail units
+xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; as one of the slice's four tail units
 etail_copy tail_copy 0 xslice.tail 0 1
-vtail_fingers fingers 0 {tail_fingers}
+vtail_units units 0 {tail_units}
 
 .control
 set ok = 1
@@ -47,7 +47,7 @@ let vin_mid_step = v(mid) + v(step)
 set vin_mid_step = "$&vin_mid_step"
 let vin_floor_step = v(floor) + v(step)
 set vin_floor_step = "$&vin_floor_step"
-let id_mid = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
+let id_mid = v(units)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 set id_mid = "$&id_mid"
 let split_mid = v(xslice.d2) - v(xslice.d1)
 set split_mid = "$&split_mid"
@@ -60,7 +60,7 @@ set gain_mid = "$&gain_mid"
 alter vc1 dc = $vin_floor
 alter vc2 dc = $vin_floor
 op
-let id_floor = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
+let id_floor = v(units)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 set id_floor = "$&id_floor"
 let split_floor = v(xslice.d2) - v(xslice.d1)
 set split_floor = "$&split_floor"
@@ -73,7 +73,7 @@ set gain_floor = "$&gain_floor"
 alter vc1 dc = $vin_top
 alter vc2 dc = $vin_top
 op
-let id_top = v(fingers)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
+let id_top = v(units)*abs(@n.xtail_copy.nsg13_lv_pmos[ids])
 let vsd = v(vdd) - v(xslice.tail)
 let vsg = v(xslice.tail) - v(c2)
 let vdsat = abs(@n.xtail_copy.nsg13_lv_pmos[vdss])

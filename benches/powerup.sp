@@ -23,9 +23,10 @@ cdclk dclk 0 20f
 crdy rdy 0 20f
 
 * every node starts at 0 V with the supply.
-* 100 aF from every node to ground, as in the wake deck: without it the run
-* at ss_cold stopped on the time step where bgood releases the clear
-.options cshunt=1e-16
+* 100 aF from every node to ground, and a 10 uV absolute voltage tolerance,
+* as in the wake deck: without the capacitors the run at ss_cold stopped on
+* the time step where bgood releases the clear
+.options cshunt=1e-16 vntol=1e-5
 .tran 1n {tstop} uic
 
 .control

@@ -43,9 +43,16 @@ xw_ib_cmp_b ib_cmp_b vss cparasitic c=20f
 xw_q_a q_a vss cparasitic c=10f
 xw_q_b q_b vss cparasitic c=10f
 
-* the operating point with unsteered source outputs converges at ss_cold with klu only
-.options klu
-.tran 5n {tread+1n}
+* the operating point with unsteered source outputs converges at ss_cold with klu only, and
+* for one mismatch sample at ss_cold only with 500 Newton iterations before gmin stepping
+* (itl1, default 100). 10 aF from every node to ground, far below any wire load: without it
+* a trial at ss_cold stopped on the time step while slice b's latch resolved
+.options klu itl1=500 cshunt=1e-17
+* the 20 ns print step also caps the time step, so the quiet 3 us before the first edge takes
+* about 150 points instead of 600; every edge and latch event still sets its own steps. Against
+* a 5 ns step, three samples (typ seed 1, ss_cold seeds 1 and 3) gave the same threshold in two
+* and one search step (0.19 %) less in the third, with 28 % fewer time points
+.tran 20n {tread+1n}
 
 .control
 save v(q_b) v(c1b) v(c2b) v(read_at) v(vdd)

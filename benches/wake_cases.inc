@@ -63,8 +63,10 @@ crdy rdy 0 20f
 * starts with every node at 0 V and lets pd set the state.
 * 100 aF from every node to ground, far below any wire load: with none a run
 * at ff_hot, and with 10 aF a d_cosim run at ss_hot_low, stopped on the time
-* step
-.options cshunt=1e-16
+* step. An absolute voltage tolerance of 10 uV (vntol, default 1 uV), still
+* below the 100 uV that reltol gives a node near 1 V: with the default the
+* gate-level run at ss_hot_low stopped on the time step as bgood rose
+.options cshunt=1e-16 vntol=1e-5
 .tran 1n {tstop} uic
 
 .control

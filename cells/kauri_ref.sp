@@ -47,14 +47,14 @@ xi2n bgb sxb vsn vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 * replica bias, made as the source makes its own
 xo4 gr vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3 into the replica diode
 xo5 bcr vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3 into the cascode bias
-xdu xd gr vdd vdd sg13_lv_pmos w=5u l=3u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit mirror device
+xdu xd gr vdd vdd sg13_lv_pmos w=6u l=4.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; the source's unit mirror device
 xdc gr bcr xd vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit cascode
 xbc bcr bcr vdd vdd sg13_lv_pmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; the source's cascode bias diode
 xcgr gr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; replica mirror off in power-down
 xcbc bcr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; replica cascode off in power-down
 
 * replica of one source output unit, drain at the top of c2's range
-xru xu gr vdd vdd sg13_lv_pmos w=5u l=3u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit mirror device
+xru xu gr vdd vdd sg13_lv_pmos w=6u l=4.5u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; the source's unit mirror device
 xrc rd bcr xu vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; the source's unit cascode
 xrt rd vss vss rppd w=0.5u l=813u  ; full unit current gives c2's end at +4 %, 6 MHz, with resistors and capacitors both low
 
@@ -86,9 +86,9 @@ xhs starved pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 * comparator input stage with every input at the top of c2's range
 xqt1 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
 xqt2 qt ib_cmp_b vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; the slice's tail unit, on its bias
-xqi1 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
-xqi2 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
-xqi3 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; the slice's input unit
+xqi1 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of the slice's input unit at its current density, as the tail units are half of its tail
+xqi2 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of the slice's input unit at its current density, as the tail units are half of its tail
+xqi3 qd rd qt qt sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of the slice's input unit at its current density, as the tail units are half of its tail
 xqs1 qd vbn vsn vss sg13_lv_nmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; unit copy of xm3
 xqs2 qd vbn vsn vss sg13_lv_nmos w=1u l=4.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.7 of xm3 by length, so qd is high above 85 % of the tail current
 xqc qd pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; low in power-down

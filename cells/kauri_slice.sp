@@ -36,17 +36,17 @@ xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps
 * one capacitor unit with its input device and reset switch
 .subckt kauri_slice_unit top drain tail rst vss
 xc top vss cap_cmim w=25.77u l=25.77u  ; 1 pF
-xin drain top tail tail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 0.8 uA in weak inversion, 4 um2 for about 1.1 mV sigma
+xin drain top tail tail sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 1.6 uA in weak inversion, 8 um2 for about 0.8 mV sigma; one 8 um finger carries 1.94 times a 4 um one
 xrst top rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears 1 pF in a few ns
 .ends kauri_slice_unit
 
-* diode load unit, 0.8 uA
+* diode load unit, 1.6 uA
 .subckt kauri_slice_load d vss
-xm d d vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; deep strong inversion, preamp gain near 3 and 8 ns at typical
+xm d d vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; deep strong inversion, preamp gain near 3 and 8 ns at typical; twice the width and current of a 0.5 um unit, so 0.71 times its offset at the same speed
 .ends kauri_slice_load
 
 .subckt kauri_slice_sink d g vss
-xm d g vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; copies one load unit
+xm d g vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; copies one load unit
 .ends kauri_slice_sink
 
 .subckt kauri_slice c1 c2 int dec ib pd q vdd vss
@@ -57,10 +57,12 @@ xiint int intn vdd vss kauri_slice_inv
 xidec dec decn vdd vss kauri_slice_inv
 xlen decn pd len vdd vss kauri_slice_nor2
 
-* tail bias, 1.2 uA in, 2.4 uA out
+* tail bias, 1.2 uA in, 4.8 uA out: the input-referred offset of the loads falls as the square root of the current
 xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; weak inversion, small saturation voltage
-xt1 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
-xt2 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, two diode units
+xt1 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
+xt2 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
+xt3 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
+xt4 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
 xcib ib pdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; tail off in power-down
 
 * capacitors, two units on c1 and one on c2
@@ -79,11 +81,18 @@ xcd2 d2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 xsa xa d1 vss kauri_slice_sink
 xsb xb d2 vss kauri_slice_sink
 
+* latch floor: a small equal sink on each latch node, so that the latch resolves and the
+* capacitors are reset even when the inputs are above the pair's range and the pair is starved
+xfp fb ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; a tail unit's copy, 1.2 uA, off with the tail in power-down
+xfd fb fb vss vss sg13_lv_nmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; diode, three floor units
+xfa xa fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.4 uA, a latch node falls to the sense trip in about 30 ns with no sink current
+xfb xb fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as xfa, long for match
+
 * regenerative latch, held at vdd while len is low
 xla xa xb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cross-coupled, long for match
 xlb xb xa vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cross-coupled, long for match
-xra xa len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 0.8 uA sink
-xrb xb len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 0.8 uA sink
+xra xa len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 2 uA sink and floor
+xrb xb len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 2 uA sink and floor
 xre xa len xb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; equalises the two nodes
 
 * latch sense

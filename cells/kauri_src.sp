@@ -35,7 +35,7 @@ xp a off b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * unit mirror device, 1.2 uA
 .subckt kauri_src_unit d g vdd
-xm d g vdd vdd sg13_lv_pmos w=5u l=3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 15 um2 for 0.35 % current match, strong inversion
+xm d g vdd vdd sg13_lv_pmos w=6u l=4.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; strong inversion; the current mismatch falls as 1/L at a given current, 4.5 um long for about 0.4 % a unit
 .ends kauri_src_unit
 
 * unit cascode, 1.2 uA
@@ -115,7 +115,7 @@ xs2d out2 dump e2d pd2 vdd vss kauri_src_tgate
 
 * dump unit, loaded as a c2 node
 xcdump dump vss cap_cmim w=25.77u l=25.77u  ; 1 pF, as one c2 unit
-xdin vdd dump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; gate load of one comparator input unit
+xdin vdd dump vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; gate load standing for a comparator input unit, sized on the threshold bench at typ (extracted, no mismatch): 8, 12 and 16 um gave -0.47, -0.28 and -0.09 %
 
 * dump reset while output 2 feeds a c2, or in power-down
 xrq dreq e2d rqn vdd vss kauri_src_nor2

@@ -18,21 +18,22 @@ SIZES = {
     'kauri_slice_nand2': {'xp?': (0.6, 0.13), 'xn?': (0.6, 0.13)},
     'kauri_slice_nand3': {'xp?': (0.6, 0.13), 'xn?': (0.9, 0.13)},
     'kauri_slice_nor2': {'xp?': (1.2, 0.13), 'xn?': (0.3, 0.13)},
-    'kauri_slice_unit': {'xc': (25.77, 25.77), 'xin': (4.0, 1.0), 'xrst': (0.5, 0.13)},
-    'kauri_slice_load': {'xm': (0.5, 8.0)},
-    'kauri_slice_sink': {'xm': (0.5, 8.0)},
+    'kauri_slice_unit': {'xc': (25.77, 25.77), 'xin': (8.0, 1.0), 'xrst': (0.5, 0.13)},
+    'kauri_slice_load': {'xm': (1.0, 8.0)},
+    'kauri_slice_sink': {'xm': (1.0, 8.0)},
     'kauri_slice': {'xbd': (8.0, 1.0), 'xt?': (8.0, 1.0), 'xcib': (0.5, 0.13), 'xcd?': (0.3, 0.13),
+                    'xfp': (8.0, 1.0), 'xfd': (3.0, 8.0), 'xf[ab]': (1.0, 8.0),
                     'xl?': (1.0, 0.5), 'xr?': (0.5, 0.13)},
     'kauri_src_inv': {'xp': (0.6, 0.13), 'xn': (0.3, 0.13)},
     'kauri_src_nand2': {'xp?': (0.6, 0.13), 'xn?': (0.6, 0.13)},
     'kauri_src_nand3': {'xp?': (0.6, 0.13), 'xn?': (0.9, 0.13)},
     'kauri_src_nor2': {'xp?': (1.2, 0.13), 'xn?': (0.3, 0.13)},
     'kauri_src_tgate': {'xn': (0.5, 0.13), 'xp': (0.5, 0.13)},
-    'kauri_src_unit': {'xm': (5.0, 3.0)},
+    'kauri_src_unit': {'xm': (6.0, 4.5)},
     'kauri_src_cascode': {'xm': (5.0, 0.5)},
     'kauri_src': {'xclamp_ib': (0.5, 0.13), 'xclamp_bc': (0.5, 0.13), 'xclamp_nb': (0.3, 0.13),
                   'xnd': (1.0, 4.0), 'xnb': (1.0, 4.0), 'xpb': (0.5, 6.0), 'xfbc': (7.0, 7.0),
-                  'xcdump': (25.77, 25.77), 'xdin': (4.0, 1.0), 'xrst': (0.5, 0.13)},
+                  'xcdump': (25.77, 25.77), 'xdin': (16.0, 1.0), 'xrst': (0.5, 0.13)},
 }
 
 LAYERS = {
@@ -537,15 +538,15 @@ def build_slice(layout, schematic):
         dr.stack(tab_x, cap_y + 11.0, 'm2', 'm5')
         dr.pin('vss', tab_x, cap_y + 11.0, 'up', via1=False)
 
-    dummy_load = drawing.dummy('xdl0', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
-    dummy_load2 = drawing.dummy('xdl1', 'sg13_lv_nmos', 0.5, 8.0, 'vss')
+    dummy_load = drawing.dummy('xdl0', 'sg13_lv_nmos', 1.0, 8.0, 'vss')
+    dummy_load2 = drawing.dummy('xdl1', 'sg13_lv_nmos', 1.0, 8.0, 'vss')
     middle = centres[2]
 
     # loads and sinks mirrored about the c2 unit, drains of the sinks facing the middle
     def row_loads(dr, y):
         tap = ('ptap1', {'net': 'vss', 'direction': 'up'})
-        items = [tap, dummy_load, tap, 'xl1a.xm', 'xsa.xm', tap, 'xl2.xm', tap, ('xsb.xm', {'swap': True}),
-                 ('xl1b.xm', {'swap': True}), tap, dummy_load2, tap]
+        items = [tap, dummy_load, tap, 'xfa', 'xl1a.xm', 'xsa.xm', tap, 'xl2.xm', 'xfd', tap, ('xsb.xm', {'swap': True}),
+                 ('xl1b.xm', {'swap': True}), 'xfb', tap, dummy_load2, tap]
         place_row(dr, y, items, middle - row_span(dr, items) / 2, gate='bot')
 
     # latch mirrored about the middle: sense a, reset a, latch a, equaliser, latch b, reset b, sense b
@@ -565,7 +566,7 @@ def build_slice(layout, schematic):
                ('xqa.xpa', 'xqa.xna'), ('xqa.xpb', 'xqa.xnb'),
                ('xqb.xpa', 'xqb.xna'), ('xqb.xpb', 'xqb.xnb'), ('xqb.xpc', 'xqb.xnc'), 'tap',
                ('xo1.xp', 'xo1.xn'), ('xo2.xp', 'xo2.xn'), 'tap']
-    tail_pmos = ['xbd', 'xt1', 'xt2', 'xcib']
+    tail_pmos = ['xt1', 'xt2', 'xbd', 'xt3', 'xt4', 'xfp', 'xcib']
     x_logic = x_latch + latch_width + 3.0
     x_tail = x_latch - 3.0 - sum(drawing.width(n) + 0.7 for n in tail_pmos) - 2.0
 
