@@ -389,12 +389,15 @@ the core, described in the README.
        capacitors charged; the next integration takes the inputs above the
        comparator's range, and the slice stays locked until pd.
      - blocks decode after a supply dip or a compare beyond the input range
-     - At power-up, bgood's comparator copy (R13). In operation, none yet: the
-       capacitor reset waits for the latch in the drawn slice.
-     - Powerup bench at ff_hot (8 wrong bits before, 0 after). Threshold bench
-       at ss_hot_low, seed 17, core extracted: slice b locked with both
-       capacitors at 1.065 V, so threshold_sigma has no value there and is
-       listed.
+     - At power-up, bgood's comparator copy (R13). In operation, a floor sink
+       of 0.4 uA on each latch node, mirrored from a copy of the tail bias, so
+       that the latch resolves and the reset comes with the pair starved (a
+       note in doc/failures).
+     - Powerup bench at ff_hot (8 wrong bits before the comparator copy, 0
+       after). Threshold bench at ss_hot_low, sample 17, core extracted:
+       before the floor sinks slice b locked with both capacitors at 1.065 V
+       and the sample had no value; with them every sample at the four
+       corners has one (``signoff sim signoff/kauri.toml threshold``).
    * - C8
      - At 1.32 V and -40 C the reference's sense pull-up came close to the
        branch current, so the start-up kick and bgood toggled for the whole
@@ -412,3 +415,27 @@ the core, described in the README.
        edge_delta, and the core's sign-off runs beside the receiver's on two
        cores.
      - CI, in the README.
+   * - C10
+     - threshold_sigma missed at ss_cold (0.806 %) and ss_hot_low (0.656 %):
+       the spread came from the source's output ratio, the comparator's
+       loads and sinks, and its input units, in that order at typ.
+     - blocks a binding row
+     - Source mirror units 6 um by 4.5 um (were 5 by 3); comparator tail,
+       input units, loads and sinks at twice the current and width; dump
+       load 16 um by 1 um to keep the mean near zero (a note in
+       doc/failures).
+     - Copies of a threshold run with mismatch in one group of devices at a
+       time (8 seeds), then ``signoff sim signoff/kauri.toml threshold``,
+       core extracted: 0.281 (typ), 0.432 (ss_cold), 0.246 (ff_hot),
+       0.298 % (ss_hot_low).
+   * - C11
+     - The wake bench stopped on the time step at typ, ss_cold and ss_hot_low
+       and the powerup bench at ff_hot in the CI run at 0ae20dc; ngspice gave
+       no cause.
+     - blocks the wake and powerup_errors rows
+     - vntol=1e-5 in the wake and powerup decks; on the gate-level run at
+       ss_hot_low gmin, abstol, itl4, maxord, KLU and reltol 1e-3 did not
+       help (a note in doc/failures).
+     - Copies of the stopped runs with vntol 1e-5 ran to the end at typ,
+       ss_hot_low (wake) and ff_hot (powerup); ss_cold was not rerun alone.
+       The whole benches in CI.

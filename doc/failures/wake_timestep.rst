@@ -47,3 +47,31 @@ unchanged. The whole CI run that followed went through the wake bench at all
 four corners: wake_us 1.044 (typ), 1.128 (ss_cold), 1.001 (ff_hot) and
 1.045 us (ss_hot_low), no error after rdy. The runs took about 45 minutes a
 corner, against about 42 before.
+
+Stops in the CI run at 0ae20dc
+------------------------------
+
+With the core drawn, that CI run stopped on the time step in the wake bench
+at typ (the d_cosim run on the complement, 2.602 us), ss_cold (the gate-level
+run, 1.706 us, node pd) and ss_hot_low (the gate-level run, 0.907 us, node
+pd), and in the powerup bench at ff_hot (4.535 us, node pin), all with
+``cshunt=1e-16``. Copies of those run folders were rerun in ngspice, the wake
+ones with only the stopped run kept.
+
+At ss_hot_low, with every node saved, the last 3 ns before the stop showed
+bgood rising from 0.04 to 0.42 V behind the reference's slow ``cramped``
+inverter, and no other node moving by more than 0.1 V; the phase generator's
+clear (``n36``) had not moved yet. The same run stopped at the same instant
+with gmin 1e-11 or 1e-10, abstol 1e-10, itl4 200, maxord 2, KLU or reltol
+1e-3, and moved to 1.105 us with chgtol 1e-13. It ran to the end with
+vntol 1e-5 (the absolute voltage tolerance, default 1e-6), with the
+trapezoidal method, or with cshunt 1e-15 in the deck. vntol 1e-5 with reltol
+1e-3 stopped again at 0.907 us, so the gate-level run keeps the
+configuration's reltol.
+
+With vntol 1e-5 the d_cosim run at typ and the powerup run at ff_hot also ran
+to the end. The wake and powerup decks now set ``vntol=1e-5``: 10 uV, below
+the 100 uV that reltol 1e-4 allows on a node near 1 V. The method stays
+the configuration's gear, and 1 fF on every node was not taken, because it is
+about a tenth of a latch node's capacitance. The full cause was
+not found.

@@ -1,0 +1,117 @@
+Threshold sigma over its limit at ss_cold and ss_hot_low
+========================================================
+
+In the CI run at 0ae20dc (core extracted) threshold_sigma came to 0.526 %
+(typ), 0.806 % (ss_cold), 0.387 % (ff_hot) and 0.656 % (ss_hot_low) against
+0.6 %. At ss_cold sample 16 had no value (a time-step stop in its third
+trial), and at ss_hot_low sample 17 locked slice b (see the note on the slice
+lock-up), so both corners were judged on 19 samples.
+
+Where the spread came from
+--------------------------
+
+Copies of one threshold run folder of that design (extracted core) were run in
+ngspice with the kit's mismatch switched off (``mm_ok=0``) on every device
+but one group, eight seeds (1001 to 1008) each. The sigma of the eight
+thresholds, with the search's 0.19 % steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch only in
+     - typ
+     - ss_cold
+   * - every device
+     - 0.317 %
+     - 0.478 %
+   * - source mirror units and cascodes
+     - 0.353 %
+     - 0.400 %
+   * - comparator diode loads and sinks
+     - 0.300 %
+     - 0.457 %
+   * - comparator input units
+     - 0.166 %
+     - 0.282 %
+   * - latch pair
+     - 0.066 %
+     - not run
+   * - rest of the slice (switches, gates)
+     - 0.066 %
+     - not run
+   * - reference and rest of the source
+     - 0.097 %
+     - not run
+   * - capacitors
+     - 0
+     - not run
+
+Eight seeds give each sigma to about 25 %, so the table ranks the groups and
+no more. Three groups count: the ratio of the source's two outputs, which sets
+the threshold directly (half a percent of threshold for each percent of ratio),
+and the comparator's loads and input units, which reach the threshold through
+V_C2's slope, about 8 mV per percent of duty at typ and less at ss_cold.
+
+Fix
+---
+
+- Source: the mirror unit went from 5 um by 3 um to 6 um by 4.5 um. At a given
+  current the current mismatch of a unit in strong inversion goes as 1/L, so
+  this takes the source's share to about two thirds, at nearly the same
+  overdrive. The reference's replica of a source unit follows.
+- Comparator: the tail went from two to four 8 um by 1 um units (4.8 uA), each
+  input unit from 4 um to one 8 um by 1 um finger (1.6 uA, the same current
+  density, so the same source-gate voltage and headroom), and the diode loads
+  and sinks from 0.5 um to 1 um by 8 um. The loads' share of the offset, input
+  referred, falls by 1/sqrt(2) at the same preamp speed, and the input units'
+  by the same for their area. The tail's extra 2.4 uA costs 2.9 uW a slice.
+- The source's dump load, which stands in for a comparator input unit, went to
+  16 um by 1 um, sized on the threshold bench at typ without mismatch: 8, 12
+  and 16 um gave -0.47, -0.28 and -0.09 %.
+
+Two failures of the bench itself were mended on the way:
+
+- Sample 16 at ss_cold had stopped on the time step at 3.600 us, while slice
+  b's latch resolved. The deck now adds 10 aF from every node to ground
+  (``cshunt=1e-17``, as the rx deck); a copy of that sample with it gave
+  +0.656 %.
+- On the new circuit the operating point of sample 2 at ss_cold failed
+  (gmin and source stepping both failed, NaN at every node). Allowed 500
+  Newton iterations before gmin stepping (``itl1=500``, default 100), it
+  converged; ``rshunt=1e12`` did as well but adds a current at every node and
+  was not taken.
+
+The deck's print step, which also caps the time step, went from 5 to 20 ns:
+the 3 us of settling before the first edge took about 600 of the 1800 time
+points of each trial. Copies of three samples of the new circuit (typ 1,
+ss_cold 1 and 3) gave the same threshold at both steps in two, and one search
+step (0.19 %) lower at 20 ns in the third.
+
+Result
+------
+
+``signoff sim signoff/kauri.toml threshold`` (core extracted, the CI's 20
+samples at each corner) on the circuit above, every sample with a value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+   * - typ
+     - +0.356 %
+     - 0.281 %
+   * - ss_cold
+     - +0.206 %
+     - 0.432 %
+   * - ff_hot
+     - +0.581 %
+     - 0.246 %
+   * - ss_hot_low
+     - +1.031 %
+     - 0.298 %
+
+The same run without the latch floor sinks and with an 8 um dump load gave
+0.282 % (typ) and 0.469 % (ss_cold), and at ss_hot_low sample 17 locked
+slice b again.
