@@ -43,11 +43,14 @@ xw_ib_cmp_b ib_cmp_b vss cparasitic c=20f
 xw_q_a q_a vss cparasitic c=10f
 xw_q_b q_b vss cparasitic c=10f
 
-* the operating point with unsteered source outputs converges at ss_cold with klu only, and
-* for one mismatch sample at ss_cold only with 500 Newton iterations before gmin stepping
-* (itl1, default 100). 10 aF from every node to ground, far below any wire load: without it
-* a trial at ss_cold stopped on the time step while slice b's latch resolved
-.options klu itl1=500 cshunt=1e-17
+* the operating point with unsteered source outputs converges at ss_cold with klu only. Two
+* mismatch samples at ss_cold failed it even so (NaN at every node after gmin and source
+* stepping); 1 TOhm from every node to ground let both converge. Its 1 pA moves a 1 pF
+* capacitor by 1 uV in the 0.7 us of the bits. 500 Newton iterations before gmin stepping
+* (itl1, default 100) were enough for one of the two. 10 aF from every node to ground, far
+* below any wire load: without it a trial at ss_cold stopped on the time step while slice b's
+* latch resolved
+.options klu itl1=500 rshunt=1e12 cshunt=1e-17
 * the 20 ns print step also caps the time step, so the quiet 3 us before the first edge takes
 * about 150 points instead of 600; every edge and latch event still sets its own steps. Against
 * a 5 ns step, three samples (typ seed 1, ss_cold seeds 1 and 3) gave the same threshold in two

@@ -99,10 +99,18 @@ xqn cramped qd vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u p
 xg1p bg1 bgb vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
 xg2p bg2 starved bg1 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
 xg3p bg3 short bg2 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
-xg4p bgood cramped bg3 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
-xg1n bgood bgb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
-xg2n bgood starved vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
-xg3n bgood short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
-xg4n bgood cramped vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; drives the wire to the logic
+xg4p bgr cramped bg3 vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; long for low leakage in power-down
+xg1n bgr bgb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; pulls down the stack's output
+xg2n bgr starved vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; pulls down the stack's output
+xg3n bgr short vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; pulls down the stack's output
+xg4n bgr cramped vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; pulls down the stack's output
+
+* bgood through two inverters: the stack's output follows the slow cramped node, and a slow
+* rise on the phase generator's asynchronous clear stopped the gate-level wake run on the
+* time step at ss_hot_low as it crossed 0.4 V
+xb1p bgi bgr vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; balanced edges with the nmos
+xb1n bgi bgr vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; minimum drive
+xb2p bgood bgi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  ; balanced edges with the nmos
+xb2n bgood bgi vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; drives the wire to the logic
 
 .ends kauri_ref

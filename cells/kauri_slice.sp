@@ -83,16 +83,16 @@ xsb xb d2 vss kauri_slice_sink
 
 * latch floor: a small equal sink on each latch node, so that the latch resolves and the
 * capacitors are reset even when the inputs are above the pair's range and the pair is starved
-xfp fb ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; a tail unit's copy, 1.2 uA, off with the tail in power-down
-xfd fb fb vss vss sg13_lv_nmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; diode, three floor units
-xfa xa fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.4 uA, a latch node falls to the sense trip in about 30 ns with no sink current
+xfp fb ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; a quarter of a tail unit, 0.3 uA, off with the tail in power-down
+xfd fb fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; diode, one floor unit
+xfa xa fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.3 uA: by estimate (15 fF, 0.7 V) a latch node falls to the sense trip in about 40 ns with no sink current
 xfb xb fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as xfa, long for match
 
 * regenerative latch, held at vdd while len is low
 xla xa xb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cross-coupled, long for match
 xlb xb xa vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; cross-coupled, long for match
-xra xa len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 2 uA sink and floor
-xrb xb len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 2 uA sink and floor
+xra xa len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 1.9 uA sink and floor
+xrb xb len vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; reset against a 1.9 uA sink and floor
 xre xa len xb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; equalises the two nodes
 
 * latch sense

@@ -115,7 +115,7 @@ xs2d out2 dump e2d pd2 vdd vss kauri_src_tgate
 
 * dump unit, loaded as a c2 node
 xcdump dump vss cap_cmim w=25.77u l=25.77u  ; 1 pF, as one c2 unit
-xdin vdd dump vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u  ; gate load standing for a comparator input unit, sized on the threshold bench at typ (extracted, no mismatch): 8, 12 and 16 um gave -0.47, -0.28 and -0.09 %
+xdin vdd dump vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; gate load of one comparator input unit
 
 * dump reset while output 2 feeds a c2, or in power-down
 xrq dreq e2d rqn vdd vss kauri_src_nor2

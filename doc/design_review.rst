@@ -421,9 +421,8 @@ the core, described in the README.
        loads and sinks, and its input units, in that order at typ.
      - blocks a binding row
      - Source mirror units 6 um by 4.5 um (were 5 by 3); comparator tail,
-       input units, loads and sinks at twice the current and width; dump
-       load 16 um by 1 um to keep the mean near zero (a note in
-       doc/failures).
+       input units, loads and sinks at twice the current and width, the dump
+       load at the new input unit's size (a note in doc/failures).
      - Copies of a threshold run with mismatch in one group of devices at a
        time (8 seeds), then ``signoff sim signoff/kauri.toml threshold``,
        core extracted: 0.281 (typ), 0.432 (ss_cold), 0.246 (ff_hot),
@@ -435,7 +434,10 @@ the core, described in the README.
      - blocks the wake and powerup_errors rows
      - vntol=1e-5 in the wake and powerup decks; on the gate-level run at
        ss_hot_low gmin, abstol, itl4, maxord, KLU and reltol 1e-3 did not
-       help (a note in doc/failures).
+       help. After the comparator change the gate-level run at ss_hot_low
+       stopped again as bgood rose; bgood now leaves the reference through
+       two inverters, so that the phase generator's clear is released by a
+       sharp edge (a note in doc/failures).
      - Copies of the stopped runs with vntol 1e-5 ran to the end at typ,
        ss_hot_low (wake) and ff_hot (powerup); ss_cold was not rerun alone.
        The whole benches in CI.

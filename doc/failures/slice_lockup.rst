@@ -29,14 +29,19 @@ Fix
 ---
 
 Each latch node has a small floor sink of its own (xfa, xfb, 1 um by 8 um,
-0.4 uA each, mirrored from a copy of the tail bias). With the pair starved the
+0.3 uA each, mirrored from a quarter copy of a tail unit). With the pair starved the
 two nodes still fall together, the cross-coupled pair resolves on whatever
 difference there is, the reset follows and the next integration starts from
 empty capacitors. The two floors are equal, so they add no offset of their own
-beyond their mismatch, about 0.24 mV at the comparator input each
+beyond their mismatch, by estimate about 0.2 mV at the comparator input each
 (3.9 mV um over the root of 8 um2, times the ratio of their transconductance
 to the input unit's). In power-down the tail bias is clamped to vdd, which
 turns the floors off.
+
+The first version drew 0.4 uA a floor from a full tail-unit copy (1.2 uA in
+its diode), 2 uA a slice in all; with it the CI run at 408d543 gave
+70.08 uW against the power row's 70 uW, so the branch now carries a quarter
+of a tail unit and the floors 0.3 uA each, 0.9 uA a slice.
 
 Runs: the threshold bench at the four corners with the core extracted
 (``signoff sim signoff/kauri.toml threshold``), see the note on the threshold

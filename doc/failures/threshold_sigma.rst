@@ -65,9 +65,8 @@ Fix
   and sinks from 0.5 um to 1 um by 8 um. The loads' share of the offset, input
   referred, falls by 1/sqrt(2) at the same preamp speed, and the input units'
   by the same for their area. The tail's extra 2.4 uA costs 2.9 uW a slice.
-- The source's dump load, which stands in for a comparator input unit, went to
-  16 um by 1 um, sized on the threshold bench at typ without mismatch: 8, 12
-  and 16 um gave -0.47, -0.28 and -0.09 %.
+- The source's dump load, which stands in for a comparator input unit, is
+  8 um by 1 um, the new unit's size.
 
 Two failures of the bench itself were mended on the way:
 
@@ -76,10 +75,12 @@ Two failures of the bench itself were mended on the way:
   (``cshunt=1e-17``, as the rx deck); a copy of that sample with it gave
   +0.656 %.
 - On the new circuit the operating point of sample 2 at ss_cold failed
-  (gmin and source stepping both failed, NaN at every node). Allowed 500
-  Newton iterations before gmin stepping (``itl1=500``, default 100), it
-  converged; ``rshunt=1e12`` did as well but adds a current at every node and
-  was not taken.
+  (gmin and source stepping both failed, NaN at every node), and after the
+  floor sinks that of sample 12. With 1 TOhm from every node to ground
+  (``rshunt=1e12``) both converged; its 1 pA moves a 1 pF capacitor by 1 uV
+  in the 0.7 us of the bits. 500 Newton iterations before gmin stepping
+  (``itl1=500``, default 100) were enough for sample 2 but not for sample
+  12; 2000 were not enough, nor was gmin 1e-11. The deck sets both.
 
 The deck's print step, which also caps the time step, went from 5 to 20 ns:
 the 3 us of settling before the first edge took about 600 of the 1800 time

@@ -75,3 +75,16 @@ the 100 uV that reltol 1e-4 allows on a node near 1 V. The method stays
 the configuration's gear, and 1 fF on every node was not taken, because it is
 about a tenth of a latch node's capacitance. The full cause was
 not found.
+
+After the comparator change
+---------------------------
+
+The CI run at 408d543 (comparator at twice the current, floor sinks on the
+latch) stopped on the time step in every wake run and in the powerup run at
+ff_hot. The gate-level wake run at ss_hot_low stopped at 0.904 us, again as
+bgood rose through 0.4 V behind the slow ``cramped`` node, with vntol 1e-5.
+A copy of that run with bgood taken from the NOR stack through two minimum
+inverters in kauri_ref ran to the end with rdy high. kauri_ref now has those
+two inverters, so the phase generator's asynchronous clear is released by a
+sharp edge. The figures of the runs after that change are in the review
+table, row C11.
