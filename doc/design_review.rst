@@ -261,7 +261,9 @@ the core, described in the README.
        were then drawn as 4 um single-finger devices and met both rows at
        typ, ff_hot and ss_hot_low extracted, but made the whole-receiver
        benches overrun their 12 minutes, so the product keeps the landed
-       4 um by 1 um units (a note in doc/failures).
+       current density (a note in doc/failures). For the threshold sigma
+       (C10) the input units became one 8 um by 1 um finger at 1.6 uA each
+       with four 8 um tail units, which leaves the headroom as it was.
      - Headroom bench, ``signoff sim signoff/kauri.toml headroom``, which now
        reads a replica of the tail unit and so runs on the extracted slice:
        rows headroom_margin and headroom_current miss on the landed slice and
@@ -440,4 +442,7 @@ the core, described in the README.
        sharp edge (a note in doc/failures).
      - Copies of the stopped runs with vntol 1e-5 ran to the end at typ,
        ss_hot_low (wake) and ff_hot (powerup); ss_cold was not rerun alone.
-       The whole benches in CI.
+       With the two inverters, ``signoff sim`` at 663034b: wake 1.211 us
+       (typ, ss_cold) and 1.294 us (ss_hot_low), no error after rdy, and a
+       time-step stop at ff_hot in the d_cosim run on the complement, listed;
+       powerup 0 wrong bits at typ, ss_hot_low and ff_hot.

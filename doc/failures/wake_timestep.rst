@@ -88,3 +88,16 @@ inverters in kauri_ref ran to the end with rdy high. kauri_ref now has those
 two inverters, so the phase generator's asynchronous clear is released by a
 sharp edge. The figures of the runs after that change are in the review
 table, row C11.
+
+With those inverters (``signoff sim signoff/kauri.toml wake --corner C`` at
+663034b, core extracted) the wake bench ran through at typ (1.211 us),
+ss_cold (1.211 us) and ss_hot_low (1.294 us), no error after rdy, and the
+powerup bench gave 0 wrong bits after rdy at typ, ss_hot_low and ff_hot. At
+ff_hot the wake bench's d_cosim run on the complement still stopped, at
+6.27 us ("cause unrecorded"), 1.8 us after its edge release. Copies of that
+run alone: with xtrtol 7, as the deck has it, it stopped there after 96 s;
+with xtrtol 3 it ran through in 211 s, and with xtrtol 1 (ngspice's own
+choice for a circuit with an XSPICE device) in 272 s. The whole wake runs at
+typ, ss_cold and ss_hot_low already took 624 to 699 s of their 12 minutes
+with xtrtol 7 (8 to 10 runs sharing the machine), so the tolerance stays,
+and the wake row is listed as unmet at ff_hot.
