@@ -49,8 +49,10 @@ xw_q_b q_b vss cparasitic c=10f
 * capacitor by 1 uV in the 0.7 us of the bits. 500 Newton iterations before gmin stepping
 * (itl1, default 100) were enough for one of the two. 10 aF from every node to ground, far
 * below any wire load: without it a trial at ss_cold stopped on the time step while slice b's
-* latch resolved
-.options klu itl1=500 rshunt=1e12 cshunt=1e-17
+* latch resolved. An absolute voltage tolerance of 10 uV (vntol, default 1 uV), below the
+* 100 uV that reltol gives a node near 1 V, as in the wake and powerup decks: without it a
+* trial at ff_hot (sample 8) stopped on the time step at 3.594 us
+.options klu itl1=500 rshunt=1e12 cshunt=1e-17 vntol=1e-5
 * the 20 ns print step also caps the time step, so the quiet 3 us before the first edge takes
 * about 150 points instead of 600; every edge and latch event still sets its own steps. Against
 * a 5 ns step, three samples (typ seed 1, ss_cold seeds 1 and 3) gave the same threshold in two

@@ -66,8 +66,75 @@ extraction of the drawn cells, while kauri_st, kauri_ref and the kit cells are
 schematics. The phase generator is the d_cosim model in rx and the gate-level
 netlist in edge, powerdown and powerup.
 
-Figures
--------
+Figures at 663034b
+------------------
+
+The runs below were made on a clean clone of commit 663034b (comparator at
+twice the current, longer source mirror units, latch floor sinks, bgood
+through two inverters) with ``make crossings CROSSINGS_JOBS=4``, with other
+simulations sharing the machine. Four runs (powerup and rx at
+ff_cold_high_wcs and at ss_cold_low_bcs) were stopped unfinished so that a
+CI run could have the machine; they were started again on their own with
+the command above and their figures are in the last section. Figures are
+from the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - bench
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high_wcs
+     - ss_cold_low_bcs
+   * - edge: delta_ns, ck_margin_ns
+     - -0.032, 1.098 (met)
+     - -0.073, 1.872 (met)
+     - -0.057, 0.888 (met)
+     - -0.132, 1.653 (met)
+   * - startup: startup_us
+     - none: the operating point failed
+     - 0.571 (met)
+     - 0.613 (met)
+     - 0.698 (met)
+   * - threshold, nominal: threshold_pct
+     - none: the operating point failed
+     - +0.281
+     - -0.281
+     - -0.094
+   * - headroom: tail_margin_mv, tail_current_error_pct
+     - none: the operating point failed
+     - -26.5, -6.7 (both missed)
+     - +211.4, -3.0 (met)
+     - -81.4, -69.6 (both missed)
+   * - headroom: floor_current_error_pct, floor_gain_error_pct
+     - none
+     - +1.6, -94.2
+     - +2.2, -43.6
+     - +4.6, -28.4
+   * - powerdown at the crossing's supply: idd_na, latch_worst_mv
+     - 2.5, 0.0002 (met)
+     - 160.5, 0.022 (met)
+     - 11.7, 0.0056 (met)
+     - 2.1, 0.0001 (met)
+   * - powerup: errors_after_rdy
+     - none: stopped on the time step at 6.54 us (node pin)
+     - 0 (met)
+     - see below
+     - see below
+   * - rx at 4 %, 6 MHz: errors, c2_max_v
+     - 0, 0.302 V (met)
+     - 0, 0.708 V (met)
+     - see below
+     - see below
+
+floor_current and floor_gain are judged at ss_cold only; their figures at the
+crossings are printed for reference. At ss_cold_high (ss, 1.32 V, -40 C) every
+bench whose operating point holds kauri_ref failed to find it, while rx,
+which starts from a pd release, decoded with no error.
+
+Earlier figures (commit 09372b2)
+--------------------------------
 
 All runs below were made at commit 09372b2 with
 ``make crossings CROSSINGS_JOBS=2 CROSSINGS_OUT=build/cross/crossings``, which

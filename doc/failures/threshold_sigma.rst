@@ -82,6 +82,13 @@ Two failures of the bench itself were mended on the way:
   (``itl1=500``, default 100) were enough for sample 2 but not for sample
   12; 2000 were not enough, nor was gmin 1e-11. The deck sets both.
 
+- In the CI run at 168a3d1 sample 8 at ff_hot stopped on the time step at
+  3.594 us (node int_a), in its fifth trial. Copies of that sample: with a
+  5 ns print step it ran through (+0.281 %), with 10 ns or without rshunt it
+  stopped at the same instant, and with 20 ns and ``vntol=1e-5`` (the
+  absolute voltage tolerance, default 1e-6, as in the wake and powerup decks)
+  it ran through with the same +0.281 %. The deck now sets vntol 1e-5.
+
 The deck's print step, which also caps the time step, went from 5 to 20 ns:
 the 3 us of settling before the first edge took about 600 of the 1800 time
 points of each trial. Copies of three samples of the new circuit (typ 1,
