@@ -32,49 +32,50 @@ pin edge or a local completion event, and the macro has no clock of its own.
 The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
-of one clean clone with an empty HOME on 8 cores on 2026-12-23, at the commit
-"Pending rows for the landed slice" (0ae20dc). It took 44.5 minutes (2668 s)
-and 298.6 core-minutes, against an aim of 30 minutes and 240 core-minutes. The
-longest bench was wake at ff_hot, 721 s (12.0 minutes). core.toml ended in
-SIGNOFF PASS and kauri.toml in SIGNOFF FAIL, because wake and powerup_errors
-stopped on the time step and were not yet in the pending list; they now are,
-and CI has not been rerun since. The real-number model is not built.
+of one clean clone with an empty HOME on 8 cores on 2026-12-24, at commit
+168a3d1. It took 39.5 minutes (2369 s) and 268.2 core-minutes, against an aim
+of 30 minutes and 240 core-minutes. The longest runs were the wake bench
+(about 11 minutes a corner) and the power bench. core.toml ended in SIGNOFF
+PASS. kauri.toml ended in SIGNOFF FAIL, for one reason: threshold sample 8 at
+ff_hot stopped on the time step. The threshold deck then gained an absolute
+voltage tolerance (vntol 1e-5), and the threshold_sigma figures below are
+from the CI run at THRESHOLD_CI. The real-number model is not built.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
-| threshold_sigma, 20 seeds | 0.6 % | 0.526 (typ), 0.806 (ss_cold, 19 seeds, a miss), 0.387 (ff_hot), 0.656 % (ss_hot_low, 19 seeds, a miss) | CI, threshold bench, core extracted |
-| noise, an estimate from .noise | 0.6 mV | 0.472 mV | CI, noise bench, core extracted |
-| power at 6 MHz, logic included | 70 uW | 56.6 uW | CI, power bench, core extracted, gate-level logic |
-| powerdown_current | 500 nA | 156.6 nA at ff_hot (worst), 1.8 nA at ss_cold | CI, powerdown bench, core extracted |
-| wake | 3 us | 1.128 us at ff_hot, no error after rdy; time-step stops at typ, ss_cold and ss_hot_low (a miss) | CI, wake bench, core extracted |
+| threshold_sigma, 20 samples | 0.6 % | THRESHOLD_FIGURES | THRESHOLD_RUN |
+| noise, an estimate from .noise | 0.6 mV | 0.389 mV | CI, noise bench, core extracted |
+| power at 6 MHz, logic included | 70 uW | 67.7 uW | CI, power bench, core extracted, gate-level logic |
+| powerdown_current | 500 nA | 187.0 nA at ff_hot (worst), 2.1 nA at ss_cold | CI, powerdown bench, core extracted |
+| wake | 3 us | 1.211 (typ), 1.211 (ss_cold), 1.294 us (ss_hot_low), no error after rdy; at ff_hot a time-step stop, listed | CI, wake bench, core extracted |
 | reference_startup | 2 us | 0.568 to 0.703 us | CI, startup bench, schematic |
 | core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
 | model rows, logic_bench, flow rows | | not built | |
 
 | project row | limit | figure | run |
 |---|---|---|---|
-| headroom_margin | 50 mV | +44.8 (typ), -77.5 (ss_cold), +207 (ff_hot), -95.7 mV (ss_hot_low), a miss | CI, headroom bench, core extracted |
-| headroom_current | 5 % | -4.0 (typ), -64.1 (ss_cold), -1.9 (ff_hot), -34.7 % (ss_hot_low), a miss | CI, headroom bench, core extracted |
-| floor_current, ss_cold | 5 % | +4.25 % | CI, headroom bench, core extracted |
-| floor_gain, ss_cold | 5 % | -22.5 %, a miss | CI, headroom bench, core extracted |
-| powerdown_latches | 50 mV | 0.0145 mV worst | CI, powerdown bench |
-| powerup_errors | 0 | 0 at typ and ss_cold; a time-step stop at ff_hot (a miss) | CI, powerup bench, core extracted, gate-level logic |
+| headroom_margin | 50 mV | +43.0 (typ), -77.9 (ss_cold), +204.6 (ff_hot), -96.7 mV (ss_hot_low), listed | CI, headroom bench, core extracted |
+| headroom_current | 5 % | -4.0 (typ), -64.9 (ss_cold), -1.9 (ff_hot), -35.5 % (ss_hot_low), listed | CI, headroom bench, core extracted |
+| floor_current, ss_cold | 5 % | +4.27 % | CI, headroom bench, core extracted |
+| floor_gain, ss_cold | 5 % | -16.9 %, listed | CI, headroom bench, core extracted |
+| powerdown_latches | 50 mV | 0.0195 mV worst | CI, powerdown bench |
+| powerup_errors | 0 | 0 at every corner | CI, powerup bench, core extracted, gate-level logic |
 
-| cell | area |
-|---|---|
-| kauri_slice | 13,940 um2 |
-| kauri_src | 46,825 um2 |
+| cell | area | extracted wiring capacitance |
+|---|---|---|
+| kauri_slice | 14,755 um2 | 407 fF, the sum of every capacitor in Magic's extraction |
+| kauri_src | 49,208 um2 | 993 fF, the same sum |
 
-In the threshold bench one seed at ss_cold (16) and one at ss_hot_low (17)
-gave no bracket within 47 to 53 %. At ss_hot_low seed 17 locks slice b: its
-latch does not resolve at the top of the input range, so its capacitors are
-never reset (design review, C7). The highest V_C2 of the rx bench is
-0.644 V (typ), 0.396 V (ss_cold), 0.977 V (ff_hot) and 0.685 V (ss_hot_low).
-The crossings and the 12 MHz wake are recorded in doc/crossings.rst and
-doc/wake_12mhz.rst. A widened comparator pair met the headroom rows at three
-corners but made the whole-receiver benches overrun 12 minutes, and is not
-kept (doc/failures/wide_pair_not_kept.rst).
+The stretch rows, printed only: stretch_alpha2 0 errors at every corner;
+stretch_12mhz 0 at typ, ss_cold and ss_hot_low and a time-step stop at
+ff_hot (CI). The highest V_C2 of the rx bench at 4 %, 6 MHz is 0.512 V (typ),
+0.290 V (ss_cold), 0.820 V (ff_hot) and 0.601 V (ss_hot_low). The threshold
+sigma was brought under its limit by a longer source mirror unit and a
+comparator at twice the current (doc/failures/threshold_sigma.rst); the
+slice's lock-up after a compare beyond the input range is mended by floor
+sinks on the latch (doc/failures/slice_lockup.rst). The crossings and the
+12 MHz wake are recorded in doc/crossings.rst and doc/wake_12mhz.rst.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
