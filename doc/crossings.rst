@@ -74,9 +74,9 @@ twice the current, longer source mirror units, latch floor sinks, bgood
 through two inverters) with ``make crossings CROSSINGS_JOBS=4``, with other
 simulations sharing the machine. Four runs (powerup and rx at
 ff_cold_high_wcs and at ss_cold_low_bcs) were stopped unfinished so that a
-CI run could have the machine; they were started again on their own with
-the command above and their figures are in the last section. Figures are
-from the core extracted.
+CI run could have the machine, and were then run again from the same clone,
+one ``signoff sim -j 1`` each, with the options that ``make crossings``
+gives them. Figures are from the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +120,13 @@ from the core extracted.
    * - powerup: errors_after_rdy
      - none: stopped on the time step at 6.54 us (node pin)
      - 0 (met)
-     - see below
-     - see below
+     - 0 (met)
+     - 0 (met)
    * - rx at 4 %, 6 MHz: errors, c2_max_v
      - 0, 0.302 V (met)
      - 0, 0.708 V (met)
-     - see below
-     - see below
+     - 0, 0.408 V (met)
+     - 0, 0.390 V (met)
 
 floor_current and floor_gain are judged at ss_cold only; their figures at the
 crossings are printed for reference. At ss_cold_high (ss, 1.32 V, -40 C) every

@@ -232,7 +232,8 @@ the core, described in the README.
        resolve and the slice locked (C7). With it, 0 wrong bits at the four
        corners in separate runs, and bgood rises at 0.96 V at ff_hot instead
        of 0.79 V. CI at 0ae20dc: 0 at typ and ss_cold and a time-step stop at
-       ff_hot, listed. The crossings: see C3.
+       ff_hot, listed. CI at 168a3d1 (vntol 1e-5, bgood through two
+       inverters): 0 at all four corners. The crossings: see C3.
    * - R14
      - rdy on the first decided bit would present loads that were never
        integrated, and a trip at half current cannot show settling.
@@ -247,7 +248,9 @@ the core, described in the README.
        (ss_hot_low), no error after rdy, in separate runs before the
        reference's longer pull-up and the source's guarded routing. CI at
        0ae20dc: 1.128 us at ff_hot and time-step stops at the other three
-       corners, listed as unmet. ``make wake12`` (12 MHz, ss_cold,
+       corners. CI at 168a3d1: 1.211 us (typ, ss_cold), 1.294 us
+       (ss_hot_low), no error after rdy, and a time-step stop at ff_hot,
+       listed as unmet (C11). ``make wake12`` (12 MHz, ss_cold,
        every case held more than 3 us after release): wake_us 0.815, no
        error after rdy (the 12 MHz wake page).
    * - R15
@@ -358,7 +361,12 @@ the core, described in the README.
        kauri_ref failed, because bgood toggled (C8). After that fix, startup
        met at all four; threshold, rx and powerup at ss_cold_high still gave
        no figure (operating point, time step, time-out), and the rest was not
-       rerun (the crossings page).
+       rerun. ``make crossings`` at 663034b: every bench met its rows at
+       ff_cold_high_wcs and ss_cold_low_bcs except headroom at
+       ss_cold_low_bcs and ff_hot_low; at ss_cold_high rx decoded with no
+       error and edge and powerdown met, while startup, threshold and
+       headroom found no operating point and powerup stopped on the time
+       step (the crossings page).
    * - C4
      - At ss_hot_low the wake bench's edge release fell 0.08 ns after the pin
        edge instead of 0.2 ns before it (release_lead_ns 166.59, one period
