@@ -362,8 +362,8 @@ the core, described in the README.
        met at all four; threshold, rx and powerup at ss_cold_high still gave
        no figure (operating point, time step, time-out), and the rest was not
        rerun. ``make crossings`` at 663034b: every bench met its rows at
-       ff_cold_high_wcs and ss_cold_low_bcs except headroom at
-       ss_cold_low_bcs and ff_hot_low; at ss_cold_high rx decoded with no
+       ff_hot_low, ff_cold_high_wcs and ss_cold_low_bcs, except headroom at
+       ff_hot_low and ss_cold_low_bcs; at ss_cold_high rx decoded with no
        error and edge and powerdown met, while startup, threshold and
        headroom found no operating point and powerup stopped on the time
        step (the crossings page).
