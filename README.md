@@ -80,6 +80,14 @@ sinks on the latch (doc/failures/slice_lockup.rst). The crossings and the
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
 
+`make layout`, on a clean clone of 663034b with an empty HOME (the drawn
+cells are the same at every later commit), printed: `signoff run
+signoff/core.toml` SIGNOFF PASS (drc, lvs, pex, the core bench at four
+corners and the planted layout fault); `signoff extract` wrote the
+extracted netlists; the core bench at typ on them gave errors = 0; the rx
+bench at typ met decode_typ, decode, stretch_alpha2 and stretch_12mhz with
+0 bits. The picture of the drawn core is doc/kauri_core.png.
+
 ## Use
 
 On a fresh machine with the tools below:
@@ -92,6 +100,12 @@ scripts and tests use (`make setup`). `make typ` runs the specification's case
 alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical.
 `make stretch` runs the two stretch cases (2 % at 6 MHz, 8 % at 12 MHz) at
 typical, or at the corner given by `STRETCH_CORNER`.
+
+`make layout` draws the slice and the source, runs `signoff run
+signoff/core.toml` (DRC, LVS, extraction and the core bench), extracts, and
+resimulates the core bench and the rx bench at typ on the extracted netlists.
+`make crossings` runs each block's shortest bench at the four crossings of
+the supply and temperature ranges (doc/crossings.rst).
 
 `make wake` prints the time from pd release to the first bit of the unbroken
 run of correct bits, and `make wake12` the same at 12 MHz and ss_cold, a bench
