@@ -24,8 +24,8 @@ crdy rdy 0 20f
 
 * every node starts at 0 V with the supply.
 * 100 aF from every node to ground, and a 10 uV absolute voltage tolerance,
-* as in the wake deck: without the capacitors the run at ss_cold stopped on
-* the time step where bgood releases the clear
+* as in the wake deck: without the capacitors the run at ss_cold, and without
+* the tolerance the run at ff_hot, stopped on the time step
 .options cshunt=1e-16 vntol=1e-5
 .tran 1n {tstop} uic
 

@@ -36,7 +36,7 @@ xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps
 * one capacitor unit with its input device and reset switch
 .subckt kauri_slice_unit top drain tail rst vss
 xc top vss cap_cmim w=25.77u l=25.77u  ; 1 pF
-xin drain top tail tail sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 1.6 uA in weak inversion, 8 um2 for about 0.8 mV sigma; one 8 um finger carries 1.94 times a 4 um one
+xin drain top tail tail sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 1.6 uA in weak inversion, 8 um2 for about 0.8 mV sigma; one 8 um finger carries 1.94 times a 4 um one (ss, 85 C)
 xrst top rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; clears 1 pF in a few ns
 .ends kauri_slice_unit
 
@@ -57,7 +57,7 @@ xiint int intn vdd vss kauri_slice_inv
 xidec dec decn vdd vss kauri_slice_inv
 xlen decn pd len vdd vss kauri_slice_nor2
 
-* tail bias, 1.2 uA in, 4.8 uA out: the input-referred offset of the loads falls as the square root of the current
+* tail bias, 1.2 uA in, 4.8 uA out: with the loads widened alike, their input-referred offset falls as the square root of the current
 xbd ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; weak inversion, small saturation voltage
 xt1 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
 xt2 tail ib vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; tail, four diode units
@@ -85,7 +85,7 @@ xsb xb d2 vss kauri_slice_sink
 * capacitors are reset even when the inputs are above the pair's range and the pair is starved
 xfp fb ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; a quarter of a tail unit, 0.3 uA, off with the tail in power-down
 xfd fb fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; diode, one floor unit
-xfa xa fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.3 uA: by estimate (15 fF, 0.7 V) a latch node falls to the sense trip in about 40 ns with no sink current
+xfa xa fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 0.3 uA: by estimate (15 fF, 0.7 V) a latch node falls to the sense trip in about 35 ns with no sink current
 xfb xb fb vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; as xfa, long for match
 
 * regenerative latch, held at vdd while len is low

@@ -35,7 +35,7 @@ xp a off b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * unit mirror device, 1.2 uA
 .subckt kauri_src_unit d g vdd
-xm d g vdd vdd sg13_lv_pmos w=6u l=4.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; strong inversion; the current mismatch falls as 1/L at a given current, 4.5 um long for about 0.4 % a unit
+xm d g vdd vdd sg13_lv_pmos w=6u l=4.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; strong inversion; at a given current the current mismatch falls as 1/L, so 4.5 um instead of 3 takes the source's share of the threshold spread to about two thirds
 .ends kauri_src_unit
 
 * unit cascode, 1.2 uA
