@@ -434,9 +434,8 @@ the core, described in the README.
        input units, loads and sinks at twice the current and width, the dump
        load at the new input unit's size (a note in doc/failures).
      - Copies of a threshold run with mismatch in one group of devices at a
-       time (8 seeds), then ``signoff sim signoff/kauri.toml threshold``,
-       core extracted: 0.281 (typ), 0.432 (ss_cold), 0.246 (ff_hot),
-       0.298 % (ss_hot_low).
+       time (8 seeds), then CI at cfdb83b, core extracted, 20 samples:
+       0.312 (typ), 0.441 (ss_cold), 0.278 (ff_hot), 0.375 % (ss_hot_low).
    * - C11
      - The wake bench stopped on the time step at typ, ss_cold and ss_hot_low
        and the powerup bench at ff_hot in the CI run at 0ae20dc; ngspice gave

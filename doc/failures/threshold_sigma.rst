@@ -68,7 +68,7 @@ Fix
 - The source's dump load, which stands in for a comparator input unit, is
   8 um by 1 um, the new unit's size.
 
-Two failures of the bench itself were mended on the way:
+Three failures of the bench itself were mended on the way:
 
 - Sample 16 at ss_cold had stopped on the time step at 3.600 us, while slice
   b's latch resolved. The deck now adds 10 aF from every node to ground
@@ -84,8 +84,8 @@ Two failures of the bench itself were mended on the way:
 
 - In the CI run at 168a3d1 sample 8 at ff_hot stopped on the time step at
   3.594 us (node int_a), in its fifth trial. Copies of that sample: with a
-  5 ns print step it ran through (+0.281 %), with 10 ns or without rshunt it
-  stopped at the same instant, and with 20 ns and ``vntol=1e-5`` (the
+  5 ns print step it ran through (+0.281 %), with a 10 ns step, or at 20 ns
+  without rshunt, it stopped at the same instant, and with 20 ns and ``vntol=1e-5`` (the
   absolute voltage tolerance, default 1e-6, as in the wake and powerup decks)
   it ran through with the same +0.281 %. The deck now sets vntol 1e-5.
 
@@ -98,28 +98,47 @@ step (0.19 %) lower at 20 ns in the third.
 Result
 ------
 
-``signoff sim signoff/kauri.toml threshold`` (core extracted, the CI's 20
-samples at each corner) on the circuit above, every sample with a value:
+Sigma of the threshold over the CI's 20 samples at each corner, core
+extracted:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - mean
-     - sigma
-   * - typ
-     - +0.356 %
+   * - circuit and run
+     - typ
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+   * - landed, CI at 0ae20dc
+     - 0.526 %
+     - 0.806 % (19)
+     - 0.387 %
+     - 0.656 % (19)
+   * - new sizes, 8 um dump load, no floor sinks; ``signoff sim
+       signoff/kauri.toml threshold`` before the print step change
+     - 0.282 %
+     - 0.469 %
+     - 0.213 %
+     - no value: sample 17 locked slice b
+   * - 16 um dump load, 0.4 uA floor sinks; ``signoff sim``, and the same
+       figures in CI at 408d543
      - 0.281 %
-   * - ss_cold
-     - +0.206 %
      - 0.432 %
-   * - ff_hot
-     - +0.581 %
      - 0.246 %
-   * - ss_hot_low
-     - +1.031 %
      - 0.298 %
+   * - 8 um dump load, 0.3 uA floor sinks, CI at 168a3d1
+     - 0.312 %
+     - 0.447 %
+     - 0.281 % (19: sample 8 stopped on the time step)
+     - 0.377 %
+   * - the same with vntol 1e-5, CI at cfdb83b
+     - 0.312 %
+     - 0.441 %
+     - 0.278 %
+     - 0.375 %
 
-The same run without the latch floor sinks and with an 8 um dump load gave
-0.282 % (typ) and 0.469 % (ss_cold), and at ss_hot_low sample 17 locked
-slice b again.
+The 16 um dump load brought the mean threshold nearer zero (+0.36 % at typ
+against -0.07 % with 8 um in the CI at 168a3d1, both with mismatch), but in
+the CI at 408d543 the rx bench at 2 % and ss_hot_low (stretch_alpha2) read 11
+ones as zeros, each a one after a one, so the dump load went back to the
+input unit's size; at 168a3d1 that row had 0 errors at every corner.

@@ -33,18 +33,18 @@ The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
 of one clean clone with an empty HOME on 8 cores on 2026-12-24, at commit
-168a3d1. It took 39.5 minutes (2369 s) and 268.2 core-minutes, against an aim
-of 30 minutes and 240 core-minutes. The longest runs were the wake bench
-(about 11 minutes a corner) and the power bench. core.toml ended in SIGNOFF
-PASS. kauri.toml ended in SIGNOFF FAIL, for one reason: threshold sample 8 at
-ff_hot stopped on the time step. The threshold deck then gained an absolute
-voltage tolerance (vntol 1e-5), and the threshold_sigma figures below are
-from the CI run at THRESHOLD_CI. The real-number model is not built.
+cfdb83b. It took 35.8 minutes (2146 s) and 246.3 core-minutes, against an aim
+of 30 minutes and 240 core-minutes. The longest bench was wake at typ, 542 s
+(9.0 minutes). core.toml ended in SIGNOFF PASS and kauri.toml in SIGNOFF OPEN:
+everything that failed is in the pending list. The real-number model is not
+built. The CI run before it, at 168a3d1, gave the same figures outside the
+threshold bench, where one sample at ff_hot stopped on the time step; the
+threshold deck then gained vntol 1e-5.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
-| threshold_sigma, 20 samples | 0.6 % | THRESHOLD_FIGURES | THRESHOLD_RUN |
+| threshold_sigma, 20 samples | 0.6 % | 0.312 (typ), 0.441 (ss_cold), 0.278 (ff_hot), 0.375 % (ss_hot_low) | CI, threshold bench, core extracted |
 | noise, an estimate from .noise | 0.6 mV | 0.389 mV | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 67.7 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 187.0 nA at ff_hot (worst), 2.1 nA at ss_cold | CI, powerdown bench, core extracted |
