@@ -34,6 +34,12 @@ xtail_copy tail_copy ib_cmp_a vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.
 etail_copy tail_copy 0 xslice.tail 0 1
 vtail_units units 0 {tail_units}
 
+* 1 TOhm from every node to ground: at ss and -40 C the operating point failed without it at
+* 1.2 and 1.32 V, with the reference and the slice together (each alone converged). The stack
+* nodes of the slice's nand3 gates sit between two off devices there. Its 1.3 pA at most is
+* below 1e-6 of the tail current
+.options rshunt=1e12
+
 .control
 set ok = 1
 

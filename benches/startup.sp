@@ -42,6 +42,10 @@ xpd3 in_pd3 vdd_pd3 case
 xpd10 in_pd10 vdd_pd10 case
 xpd30 in_pd30 vdd_pd30 case
 
+* 1 TOhm from every node to ground: at ss, -40 C and 1.2 V or more the operating point failed
+* without it, every node of the ramp case sitting at 0 V between devices with no bias. Its
+* 1.3 pA at most is 1e-6 of the 1.2 uA that is timed
+.options rshunt=1e12
 .tran 1n {tend} 0 5n
 .save v(vdd_ramp) v(vdd_pd1)
 .save v(xpd0p3.pd) v(xpd1.pd) v(xpd3.pd) v(xpd10.pd) v(xpd30.pd) v(xpd1.bgood)

@@ -13,8 +13,9 @@ $(LAYOUT_GDS) &: layout/kauri_core.py cells/kauri_slice.sp cells/kauri_src.sp
 layout-picture: build/layout/kauri_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/kauri_core.gds doc/kauri_core.png
 
-# every step runs and reports, and the target fails if any step failed
-layout: layout-gds
+# every step runs and reports, and the target fails if any step failed.
+# the rx bench at the end needs the d_cosim phase generator, so the whole build comes first
+layout: build
 	@mkdir -p build/layout
 	@status=0; \
 	$(SIGNOFF) run $(if $(LAYOUT_JOBS),-j $(LAYOUT_JOBS)) $(CORE_CONFIG) > build/layout/run.log 2>&1 || status=1; \
