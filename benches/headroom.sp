@@ -35,9 +35,8 @@ etail_copy tail_copy 0 xslice.tail 0 1
 vtail_units units 0 {tail_units}
 
 * 1 TOhm from every node to ground: at ss and -40 C the operating point failed without it at
-* 1.2 and 1.32 V, with the reference and the slice together (each alone converged). The stack
-* nodes of the slice's nand3 gates sit between two off devices there. Its 1.3 pA at most is
-* below 1e-6 of the tail current
+* 1.2 and 1.32 V, with the reference and the slice together (each alone converged). Its
+* 1.3 pA at most is below 1e-6 of the tail current
 .options rshunt=1e12
 
 .control

@@ -133,6 +133,43 @@ crossings are printed for reference. At ss_cold_high (ss, 1.32 V, -40 C) every
 bench whose operating point holds kauri_ref failed to find it, while rx,
 which starts from a pd release, decoded with no error.
 
+Operating point at ss_cold_high
+-------------------------------
+
+The startup, threshold and headroom benches start from an operating point, and
+at ss_cold_high ngspice found none: gmin stepping, source stepping and the
+transient fallback all failed. The same decks converged at ss and -40 C with
+1.08 V, and failed there at 1.2 V as well as at 1.32 V. Copies of the decks,
+reduced to an operating point at ss_cold_high, located the failure:
+
+- Startup bench: the supply-ramp case, whose supply is at 0 V at time zero,
+  makes the operating point fail. Without that case, or with its supply held
+  at 1.32 V, the same deck converged by gmin stepping. Every node of that copy
+  of the reference sits between unbiased devices at 0 V.
+- Headroom bench: the reference with diode loads converged alone, and the
+  slice converged alone when fed from a current source. The two together
+  failed, also with 1 TOhm from every node of the slice alone, or of the
+  reference alone, to ground.
+
+No single node or loop was found that explains the headroom case. At ss and
+-40 C the leakage of off devices, the only path of a node such as a stack
+node between two off devices, is at its smallest, and the failure depends on
+the supply. 1 TOhm from every node to ground (ngspice's rshunt, 1.3 pA at
+most) gives each node a path. With it both decks converged by
+gmin stepping at ss_cold_high and at the four corners of CI, with no transient
+fallback, and their figures at the four corners did not move against the CI
+run at cfdb83b (startup_us 0.596, 0.703, 0.568, 0.610 at typ, ss_cold, ff_hot,
+ss_hot_low, all headroom figures equal to the digits printed). At
+ss_cold_high startup_us is 0.629 us, and the headroom bench gives a tail
+margin of +123.2 mV with a tail current error of -3.9 %. These runs were made
+with ``signoff sim -j 2 crossings/kauri.toml startup headroom --corner
+typ,ss_cold,ff_hot,ss_hot_low,ss_cold_high --samples 0`` on the core
+extracted. Note that rshunt is no general cure: the reference alone with
+diode loads converged at ss_cold_high without it and failed with it. The
+threshold deck of 796975d, which has rshunt, converged by gmin stepping at
+ss_cold_high in each of its five trials and gave -0.281 % (``signoff sim -j 1
+crossings/kauri.toml threshold --corner ss_cold_high --samples 0``).
+
 Earlier figures (commit 09372b2)
 --------------------------------
 

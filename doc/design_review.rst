@@ -453,3 +453,48 @@ the core, described in the README.
        (typ, ss_cold) and 1.294 us (ss_hot_low), no error after rdy, and a
        time-step stop at ff_hot in the d_cosim run on the complement, listed;
        powerup 0 wrong bits at typ, ss_hot_low and ff_hot.
+
+Review of the drawn core
+------------------------
+
+A reading of the receiver with the slice and the source drawn added R22 to
+R28, from a clean-clone CI run, the netlists, the pending list and slice a's
+waveforms at ss_hot_low. R26 and R27 are the next power step and the widened
+pair, which wait for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R25
+     - At the crossing ss, 1.32 V, -40 C the startup, threshold and headroom
+       benches found no operating point, and at the four corners the
+       startup and threshold benches reached theirs only through ngspice's
+       transient fallback, which can leave a loop or a latch in any state.
+     - costs confidence in the start-up proof
+     - Reduced copies of the decks showed two things. The startup bench
+       fails on its supply-ramp case, whose reference sits at 0 V with no
+       bias at time zero. The headroom bench fails with the reference and
+       the slice together, though each converges alone, and no single node
+       or loop was found behind it. Both converge with 1 TOhm from every
+       node to ground (rshunt), as the threshold deck already had, so the
+       startup and headroom decks now carry it (the crossings page).
+     - ``signoff sim crossings/kauri.toml startup headroom`` at the four
+       corners and ss_cold_high: every operating point by gmin stepping, no
+       transient fallback, figures at the four corners equal to CI at
+       cfdb83b; at ss_cold_high startup_us 0.629 us and a tail margin of
+       +123.2 mV. The threshold deck converged at ss_cold_high by gmin
+       stepping in each trial (-0.281 %).
+   * - R28
+     - ``make layout`` in a fresh clone exited with status 2: the rx bench at
+       its end found no d_cosim model of the phase generator, because the
+       target built the drawings alone.
+     - blocks a make target that the specification names
+     - ``make layout`` depends on ``make build``, which builds the d_cosim
+       model, the gate-level netlist and the drawings.
+     - ``make layout`` in a fresh clone with an empty HOME (the README).
