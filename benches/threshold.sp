@@ -72,6 +72,9 @@ xw_q_b q_b vss cparasitic c=10f
 * 100 uV that reltol gives a node near 1 V, as in the wake and powerup decks: without it a
 * trial at ff_hot (sample 8) stopped on the time step at 3.594 us
 .options klu itl1=500 rshunt=1e12 cshunt=1e-17 vntol=1e-5
+* a relative tolerance of 1e-3, eased from the configuration's 1e-4, halves the time. On samples
+* 1 to 4 at each corner the threshold stayed in 8 of 16 and moved by one search step in the others
+.options reltol=1e-3
 * the 20 ns print step also caps the time step, so the quiet 3 us before the first edge takes
 * about 150 points instead of 600; every edge and latch event still sets its own steps. Against
 * a 5 ns step, three samples (typ seed 1, ss_cold seeds 1 and 3) gave the same threshold in two
