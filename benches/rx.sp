@@ -29,12 +29,16 @@ crdy rdy 0 20f
 
 * tolerance eased from the configuration's 1e-4, which took about twice the
 * time; 10 aF from every node to ground keeps the looser run off the time-step
-* stops that it met without them at ss_cold and ff_hot
-.options reltol=1e-3 cshunt=1e-17
-.tran 1n {tstop}
+* stops that it met without them at ss_cold and ff_hot.
+* steps up to 5 ns between edges, while linearize keeps the 1 ns table
+.options klu reltol=1e-3 cshunt=1e-17
+.tran 1n {tstop} 0 5n
 
 .control
-save v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
+* ngspice cuts trtol from 7 to 1 for a circuit with an XSPICE device. 3 takes
+* a quarter of the time points off; 7 stopped on the time step at typ
+set xtrtol=3
+save v(vdd) v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
 run
 
 * highest c2 on either slice
@@ -45,6 +49,25 @@ if c2b_max > c2_max_v
   let c2_max_v = c2b_max
 end
 echo "c2_max_v = $&c2_max_v"
+
+* the same once rdy is up, leaving out the first loads after the release.
+* a failed meas keeps the old value, so ready_at starts negative
+let half = 0.5 * v(vdd)[0]
+let ready_at = -1
+meas tran ready_at when v(rdy)=$&half rise=1
+if ready_at > 0
+  let ready_us = ready_at * 1e6
+  echo "ready_us = $&ready_us"
+  meas tran c2a_ready max v(xrx.xanalog.c2a) from=$&ready_at
+  meas tran c2b_ready max v(xrx.xanalog.c2b) from=$&ready_at
+  let c2_ready_max_v = c2a_ready
+  if c2b_ready > c2_ready_max_v
+    let c2_ready_max_v = c2b_ready
+  end
+  echo "c2_ready_max_v = $&c2_ready_max_v"
+else
+  echo "c2_ready_max_v withheld: rdy never rises"
+end
 
 linearize v(drive) v(dclk) v(dout) v(rdy)
 set wr_singlescale
