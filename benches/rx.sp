@@ -30,9 +30,10 @@ crdy rdy 0 20f
 * tolerance eased from the configuration's 1e-4, which took about twice the
 * time; 10 aF from every node to ground keeps the looser run off the time-step
 * stops that it met without them at ss_cold and ff_hot.
-* steps up to 5 ns between edges, while linearize keeps the 1 ns table
-.options klu reltol=1e-3 cshunt=1e-17
-.tran 1n {tstop} 0 5n
+* the 1 ns print step also caps the time step. klu, or a 5 ns cap, together
+* with the trtol below stopped on the time step at a pin edge at ss_cold
+.options reltol=1e-3 cshunt=1e-17
+.tran 1n {tstop}
 
 .control
 * ngspice cuts trtol from 7 to 1 for a circuit with an XSPICE device. 3 takes
