@@ -25,6 +25,7 @@ cdout dout 0 20f
 cdclk dclk 0 20f
 crdy rdy 0 20f
 
+.options klu
 .tran 1n {tstop}
 
 .control
