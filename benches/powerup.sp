@@ -25,7 +25,9 @@ crdy rdy 0 20f
 * every node starts at 0 V with the supply.
 * 100 aF from every node to ground, and a 10 uV absolute voltage tolerance,
 * as in the wake deck: without the capacitors the run at ss_cold, and without
-* the tolerance the run at ff_hot, stopped on the time step
+* the tolerance the run at ff_hot, stopped on the time step.
+* klu, and a 5 ns step cap, each stopped the run at ff_hot on the time step
+* at the pin, so neither is used
 .options cshunt=1e-16 vntol=1e-5
 .tran 1n {tstop} uic
 

@@ -1,7 +1,8 @@
 kauri-slicer whole receiver decoding the 64-bit pattern
 
 * the pattern starts 2.4 us into the run at every frequency, after 12 preamble
-* bits and 2.3 us after pd release; the slowest wake measured is 1.13 us
+* bits and 2.3 us after pd release. rdy rises about 1.72 us after the release
+* at 6 MHz and 2.01 us at 12 MHz, the preamble's edges setting the time
 .param alpha_pct=4 f_mhz=6
 .param tper={1e-6/f_mhz} alpha={alpha_pct/100} tedge=2n t0={2.4u-12*tper}
 .param tstop={t0+80*tper}
@@ -30,15 +31,14 @@ crdy rdy 0 20f
 * tolerance eased from the configuration's 1e-4, which took about twice the
 * time; 10 aF from every node to ground keeps the looser run off the time-step
 * stops that it met without them at ss_cold and ff_hot.
-* the 1 ns print step also caps the time step. klu, or a 5 ns cap, together
-* with the trtol below stopped on the time step at a pin edge at ss_cold
+* trtol stays at the 1 that ngspice sets for a circuit with an XSPICE device,
+* with the 1 ns step cap. trtol 3 or 7, a 5 ns cap and extra breakpoints
+* through the pin edges each took time off at typ, and each stopped on the
+* time step in a case that these settings run through
 .options reltol=1e-3 cshunt=1e-17
 .tran 1n {tstop}
 
 .control
-* ngspice cuts trtol from 7 to 1 for a circuit with an XSPICE device. 3 takes
-* a quarter of the time points off; 7 stopped on the time step at typ
-set xtrtol=3
 save v(vdd) v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
 run
 
