@@ -29,11 +29,14 @@ stretch: build
 	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=2 --at f_mhz=6 --out build/stretch/alpha2
 	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=8 --at f_mhz=12 --out build/stretch/12mhz
 
-wake: build
-	$(SIGNOFF) sim $(CONFIG) wake --corner typ
+WAKE_BENCHES := wake wake_complement wake_gates
 
+wake: build
+	$(SIGNOFF) sim $(CONFIG) $(WAKE_BENCHES) --corner typ -j 2 --out build/wake
+
+# the same cases at the 12 MHz stretch point, read by no row
 wake12: build
-	$(SIGNOFF) sim $(CONFIG) wake12 --corner ss_cold --out build/wake12
+	$(SIGNOFF) sim $(CONFIG) $(WAKE_BENCHES) --corner ss_cold --at alpha_pct=8 --at f_mhz=12 -j 2 --out build/wake12
 
 patterns:
 	$(PYTHON) scripts/pattern.py rx benches/pattern.inc

@@ -253,15 +253,40 @@ def show(table, vdd):
     return "\n".join(lines)
 
 
+KINDS = ("low", "high", "edge")
+STREAMS = ("pattern", "complement")
+
+
+def releases_named(text):
+    """Stream and release kinds from a word such as complement:low,edge,high."""
+    stream, _, kinds = text.partition(":")
+    kinds = kinds.split(",") if kinds else []
+    if stream not in STREAMS or not kinds or any(kind not in KINDS for kind in kinds):
+        raise TableError(f"'{text}' names no stream and releases, as in complement:low,edge,high")
+    return stream, kinds
+
+
+def check_releases(table, vdd, stream, kinds):
+    """The table must carry the named stream, released exactly as named."""
+    found = polarity(table, vdd)
+    if found != stream:
+        raise TableError(f"the pin carries the {found}, not the {stream}")
+    released = release_kinds(table, vdd)
+    if released != kinds:
+        raise TableError(f"the {stream} is released with the pin {', '.join(released) or 'never'}; "
+                         f"{', '.join(kinds)} expected")
+
+
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("rx", "show", "wake", "powerup"):
-        sys.exit("usage: bitcheck.py rx|show|wake|powerup [TABLE ...] (default: in $SIGNOFF_DIR)")
+        sys.exit("usage: bitcheck.py rx|show|powerup [TABLE] (default: in $SIGNOFF_DIR)\n"
+                 "       bitcheck.py wake STREAM:KINDS [TABLE], as in wake complement:low,edge,high")
     mode = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = argv[2:]
+    releases = argv[2] if mode == "wake" and len(argv) > 2 else None
+    paths = argv[3:] if mode == "wake" else argv[2:]
     if not paths:
-        names = {"rx": ["rx"], "show": ["rx"], "powerup": ["powerup"],
-                 "wake": ["wake_pattern", "wake_complement", "wake_gates"]}[mode]
+        names = {"rx": ["rx"], "show": ["rx"], "powerup": ["powerup"], "wake": ["wake"]}[mode]
         paths = [os.path.join(folder, f"{name}.dat") for name in names]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
@@ -275,23 +300,18 @@ def main(argv):
             print(f"errors_after_rdy = {late}")
             print(f"powerup_us = {value * 1e6:.4f}")
             return
-        every = []
-        late = 0
-        covered = {"pattern": set(), "complement": set()}
-        for path in paths:
-            table = read_table(path, ["time", "drive", "pin", "dclk", "dout", "rdy", "pd"])
-            covered[polarity(table, vdd)].update(release_kinds(table, vdd))
-            _, times, wrong = wake(table, vdd)
-            every += times
-            late += wrong
-        for stream, kinds in covered.items():
-            if not {"low", "high", "edge"} <= kinds:
-                raise TableError(f"the {stream} is released with the pin {', '.join(sorted(kinds)) or 'never'}; "
-                                 "low, high and edge are needed")
-        for index, value in enumerate(every):
+
+        # one table a run, released as the bench says
+        stream, kinds = releases_named(releases or "")
+        if len(paths) != 1:
+            raise TableError("one table a run")
+        table = read_table(paths[0], ["time", "drive", "pin", "dclk", "dout", "rdy", "pd"])
+        check_releases(table, vdd, stream, kinds)
+        worst, times, late = wake(table, vdd)
+        for index, value in enumerate(times):
             print(f"wake_release{index + 1}_us = {value * 1e6:.4f}")
         print(f"errors_after_rdy = {late}")
-        print(f"wake_us = {max(every) * 1e6:.4f}")
+        print(f"wake_us = {worst * 1e6:.4f}")
     except TableError as error:
         sys.exit(f"bitcheck: {error}")
 

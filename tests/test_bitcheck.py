@@ -1,10 +1,13 @@
 import os
+import shlex
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import bitcheck  # noqa: E402
 import pattern  # noqa: E402
 
@@ -214,31 +217,33 @@ def test_release_kinds():
     assert bitcheck.release_kinds(table, VDD) == ["low", "high", "edge"]
 
 
-HIGH, EDGE, LOW = 2.3, 24 - 0.2e-9 / PERIOD, 45.75
+LOW, HIGH = 2.75, 2.3
+EDGE = -0.2e-9 / PERIOD
 NAMES = ["pd", "drive", "pin", "dclk", "dout", "rdy"]
+RUNS = {"pattern:low,high": (LOW, 25 + HIGH),
+        "complement:low,edge,high": (LOW, 25 + EDGE, 47 + HIGH),
+        "pattern:edge": (25 + EDGE,)}
 
 
 def releases_at(*positions):
     return [START + position * PERIOD for position in positions]
 
 
-def write_wake_tables(folder, slow=None, kinds=None):
-    """Pattern released high and low, complement high, at an edge and low, gate-level pattern at an edge.
+def write_wake_table(path, releases, slow=None, positions=None):
+    """Table of one wake run, released as the bench's word says.
 
-    slow names the table and release whose receiver is good only 1.4 us after release.
+    slow is the release whose receiver is good only 1.4 us after it; the others take 1.0 us.
     """
-    kinds = kinds or {"wake_pattern": (HIGH, LOW), "wake_complement": (HIGH, EDGE, LOW),
-                      "wake_gates": (EDGE,)}
-    for name, positions in kinds.items():
-        good = [1.4e-6 if (name, index) == slow else 1.0e-6 for index in range(len(positions))]
-        ready = [value + 0.1e-6 for value in good]
-        table = with_releases(releases_at(*positions), good, ready, complement=name == "wake_complement")
-        write(folder / f"{name}.dat", table, NAMES)
+    positions = positions or RUNS[releases]
+    good = [1.4e-6 if index == slow else 1.0e-6 for index in range(len(positions))]
+    ready = [value + 0.1e-6 for value in good]
+    table = with_releases(releases_at(*positions), good, ready, complement=releases.startswith("complement"))
+    write(path, table, NAMES)
 
 
-def run_wake(folder, monkeypatch, capsys):
+def run_wake(folder, monkeypatch, capsys, releases):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    bitcheck.main(["bitcheck.py", "wake"])
+    bitcheck.main(["bitcheck.py", "wake", releases])
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -249,51 +254,92 @@ def test_polarity_of_each_stream():
     assert bitcheck.polarity(table, VDD) == "complement"
 
 
-def test_wake_command_prints_the_worst_of_three_tables(tmp_path, monkeypatch, capsys):
-    write_wake_tables(tmp_path, slow=("wake_complement", 1))
-    figures = run_wake(tmp_path, monkeypatch, capsys)
-    assert len(figures) == 8
+def test_wake_command_prints_the_worst_release(tmp_path, monkeypatch, capsys):
+    write_wake_table(tmp_path / "wake.dat", "complement:low,edge,high", slow=1)
+    figures = run_wake(tmp_path, monkeypatch, capsys, "complement:low,edge,high")
+    assert len(figures) == 5
     assert figures["errors_after_rdy"] == "0"
     assert 1.4 < float(figures["wake_us"]) < 1.4 + 1.2 * PERIOD * 1e6
-    assert float(figures["wake_release4_us"]) == float(figures["wake_us"])
-    assert float(figures["wake_release2_us"]) < 1.0 + 1.2 * PERIOD * 1e6
+    assert float(figures["wake_release2_us"]) == float(figures["wake_us"])
+    assert float(figures["wake_release1_us"]) < 1.0 + 1.2 * PERIOD * 1e6
+    assert float(figures["wake_release3_us"]) < 1.0 + 1.2 * PERIOD * 1e6
 
 
-def test_wake_command_takes_the_worst_in_either_table(tmp_path, monkeypatch, capsys):
-    write_wake_tables(tmp_path, slow=("wake_gates", 0))
-    gates = run_wake(tmp_path, monkeypatch, capsys)
-    write_wake_tables(tmp_path, slow=("wake_pattern", 0))
-    first = run_wake(tmp_path, monkeypatch, capsys)
-    assert float(gates["wake_release6_us"]) == float(gates["wake_us"]) > 1.4
-    assert float(first["wake_release1_us"]) == float(first["wake_us"]) > 1.4
-    assert float(gates["wake_release1_us"]) < 1.4 and float(first["wake_release6_us"]) < 1.4
+def test_wake_command_takes_each_run_as_its_bench_names_it(tmp_path, monkeypatch, capsys):
+    for releases in RUNS:
+        write_wake_table(tmp_path / "wake.dat", releases, slow=0)
+        figures = run_wake(tmp_path, monkeypatch, capsys, releases)
+        assert len(figures) == len(RUNS[releases]) + 2
+        assert 1.4 < float(figures["wake_us"]) == float(figures["wake_release1_us"])
 
 
-def test_wake_command_needs_every_release_kind_of_each_stream(tmp_path, monkeypatch, capsys):
-    write_wake_tables(tmp_path, kinds={"wake_pattern": (HIGH, LOW), "wake_complement": (HIGH, EDGE, LOW),
-                                       "wake_gates": (HIGH,)})
+def test_wake_command_needs_the_releases_its_bench_names(tmp_path, monkeypatch, capsys):
+    cases = [("pattern:edge", "pattern:low,high", None),
+             ("pattern:low,high", "pattern:high,low", (HIGH, 25 + LOW)),
+             ("complement:low,edge,high", "complement:low,high", (LOW, 25 + HIGH)),
+             ("complement:low,edge,high", "pattern:low,edge,high", RUNS["complement:low,edge,high"]),
+             ("pattern:edge", "complement:edge", RUNS["pattern:edge"])]
+    for named, written, positions in cases:
+        write_wake_table(tmp_path / "wake.dat", written, positions=positions)
+        with pytest.raises(SystemExit):
+            run_wake(tmp_path, monkeypatch, capsys, named)
+
+
+def test_wake_command_refuses_an_unreadable_release_word(tmp_path, monkeypatch, capsys):
+    write_wake_table(tmp_path / "wake.dat", "pattern:edge")
+    for word in ["", "pattern", "pattern:", "pattern:edge,", "pattern:rising", "inverse:edge", "wake.dat"]:
+        with pytest.raises(SystemExit):
+            run_wake(tmp_path, monkeypatch, capsys, word)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
-        run_wake(tmp_path, monkeypatch, capsys)
-    write_wake_tables(tmp_path, kinds={"wake_pattern": (HIGH, EDGE, LOW), "wake_complement": (HIGH, LOW),
-                                       "wake_gates": (EDGE,)})
-    with pytest.raises(SystemExit):
-        run_wake(tmp_path, monkeypatch, capsys)
+        bitcheck.main(["bitcheck.py", "wake"])
 
 
-def test_wake_command_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
-    write_wake_tables(tmp_path)
-    (tmp_path / "wake_gates.dat").unlink()
+def test_wake_command_fails_on_a_missing_or_garbled_table(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
-        run_wake(tmp_path, monkeypatch, capsys)
+        run_wake(tmp_path, monkeypatch, capsys, "pattern:edge")
+    write_wake_table(tmp_path / "wake.dat", "pattern:edge")
+    lines = (tmp_path / "wake.dat").read_text().splitlines()
+    lines[200] = lines[200].replace(" ", " x", 1)
+    (tmp_path / "wake.dat").write_text("\n".join(lines))
+    with pytest.raises(SystemExit):
+        run_wake(tmp_path, monkeypatch, capsys, "pattern:edge")
+    write(tmp_path / "wake.dat", with_releases(releases_at(25 + EDGE), [1.0e-6], [1.1e-6]), NAMES[:-1])
+    with pytest.raises(SystemExit):
+        run_wake(tmp_path, monkeypatch, capsys, "pattern:edge")
 
 
 def test_wake_command_fails_on_an_error_after_rdy(tmp_path, monkeypatch, capsys):
-    write_wake_tables(tmp_path)
-    table = with_releases(releases_at(EDGE), [2.5e-6], [1.0e-6])
-    write(tmp_path / "wake_gates.dat", table, NAMES)
-    figures = run_wake(tmp_path, monkeypatch, capsys)
+    table = with_releases(releases_at(25 + EDGE), [2.5e-6], [1.0e-6])
+    write(tmp_path / "wake.dat", table, NAMES)
+    figures = run_wake(tmp_path, monkeypatch, capsys, "pattern:edge")
     assert int(figures["errors_after_rdy"]) > 0
     assert float(figures["wake_us"]) > bitcheck.WAKE_LIMIT * 1e6
+
+
+def configuration(name):
+    with open(os.path.join(ROOT, name), "rb") as handle:
+        entries = tomllib.load(handle)
+    if "include" in entries:
+        included = configuration(entries["include"])
+        for key in ("spec", "bench"):
+            entries[key] = included.get(key, []) + entries.get(key, [])
+    return entries
+
+
+def test_wake_benches_together_release_each_stream_low_high_and_at_an_edge():
+    entries = configuration("signoff/kauri.toml")
+    covered = set()
+    for bench in entries["bench"]:
+        words = shlex.split(bench.get("post", ""))
+        if words[1:3] != ["scripts/bitcheck.py", "wake"]:
+            continue
+        rows = [row for row in entries["spec"] if row["figure"] == f"{bench['name']}.wake_us"]
+        assert rows, f"no row reads {bench['name']}"
+        assert all(row["max"] <= 3 and "corners" not in row and not row.get("stretch") for row in rows)
+        stream, kinds = bitcheck.releases_named(words[3])
+        covered |= {(stream, kind) for kind in kinds}
+    assert covered == {(stream, kind) for stream in bitcheck.STREAMS for kind in bitcheck.KINDS}
 
 
 def powering_up(good_from, ready_at, full=4.5e-6):
