@@ -34,9 +34,12 @@ WAKE_BENCHES := wake wake_complement wake_gates
 wake: build
 	$(SIGNOFF) sim $(CONFIG) $(WAKE_BENCHES) --corner typ -j 2 --out build/wake
 
-# the same cases at the 12 MHz stretch point, read by no row
+# the same cases at the 12 MHz stretch point, read by no row. They keep the
+# 1 ns step cap: under 10 ns the complement run stopped on the time step in
+# the reference's start-up at ss_cold
 wake12: build
-	$(SIGNOFF) sim $(CONFIG) $(WAKE_BENCHES) --corner ss_cold --at alpha_pct=8 --at f_mhz=12 -j 2 --out build/wake12
+	$(SIGNOFF) sim $(CONFIG) $(WAKE_BENCHES) --corner ss_cold --at alpha_pct=8 --at f_mhz=12 --at tmax=1e-9 \
+		-j 2 --out build/wake12
 
 patterns:
 	$(PYTHON) scripts/pattern.py rx benches/pattern.inc

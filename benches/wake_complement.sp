@@ -19,7 +19,9 @@ option reltol=1e-3
 
 * Newton took more than the default 100 iterations at kauri_st's trip at
 * ff_hot, and a failed try is not recovered: every shorter retry starts from
-* its last iterate, which by then held NaN. 300 let that first try converge
+* its last iterate, which by then held NaN. 300 let that first try converge.
+* Other settings here moved the stop to another trip rather than removing it,
+* so a change to them needs a run at every corner
 option itl4=300
 
 save v(vdd_bench) v(pd) v(drive_c) v(pin) v(dclk) v(dout) v(rdy)
