@@ -1,0 +1,53 @@
+Threshold bench measured before the source's cascode bias had settled
+=====================================================================
+
+The threshold bench integrated one warm-up bit on each slice and then measured
+slice b's second bit. Its thresholds read 0.19 to 0.56 % of the period low.
+
+Cause
+-----
+
+Before the first edge the source's outputs are steered nowhere, and the
+cascode gate bc is pulled off its level through the cascodes. Once the
+outputs are steered it settles over several periods. At 50 % duty,
+V_C2 - V_C1 at the end of slice b's bits stood above its settled value by the
+amounts below (sample 1, core extracted, in percent of the period).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - second bit
+     - third bit
+     - fourth bit
+   * - typ
+     - 0.33
+     - 0.026
+     - 0.002
+   * - ss_cold
+     - 0.38
+     - 0.035
+     - 0.004
+   * - ff_hot
+     - 0.23
+     - 0.017
+     - 0.001
+   * - ss_hot_low
+     - 0.42
+     - 0.041
+     - 0.003
+
+A receiver in operation steers its outputs every period, so the error
+belongs to the bench alone.
+
+Fix
+---
+
+Slice b integrates three 50 % warm-up bits, each followed by one of slice a,
+and the search starts on its fourth bit. On samples 1 to 4 at each corner the
+thresholds of the bench with that lead, one trial a transient from the
+operating point, and of the one-transient search agree exactly, and both sit
+one to three search steps (0.19 % each) above the old bench's. The threshold
+sigma at ss_hot_low over 20 samples went from 0.375 % (CI at cfdb83b) to
+0.415 % (``signoff sim signoff/kauri.toml threshold --corner ss_hot_low``
+at reltol 1e-3, core extracted).
