@@ -459,8 +459,8 @@ Review of the drawn core
 
 A reading of the receiver with the slice and the source drawn added R22 to
 R28, from a clean-clone CI run, the netlists, the pending list and slice a's
-waveforms at ss_hot_low. R26 and R27 are the next power step and the widened
-pair, which wait for the model.
+waveforms at ss_hot_low. R26 (the next power step) and R27 (the widened pair
+drawn as multi-finger devices) wait for the model and are not entered yet.
 
 .. list-table::
    :header-rows: 1
@@ -471,6 +471,48 @@ pair, which wait for the model.
      - severity
      - fix
      - run and result
+   * - R22
+     - The wake row had no figure at ff_hot: the d_cosim run on the
+       complement stopped on the time step at 6.27 us in every CI run since
+       cfdb83b, and stretch_12mhz stopped the same way at 5.61 us.
+     - blocks wake
+     - A copy of the stopped run with every node saved showed the step
+       growing to 510 and 635 ps through the pin's 2 ns edge, then kauri_st's
+       node x snapping from 1.31 to 0.97 V in a 140 ps step while nb fell
+       through xn1 and xn2 and pb followed as xp3 turned on. Newton failed
+       there within its 100 iterations, and every shorter retry started from
+       the failed iterate (NaN). No node of kauri_st lacks a DC path at that
+       instant, so the mend is in the d_cosim wake decks: trtol kept at 1,
+       300 Newton iterations a step (itl4) and a 10 ns step cap, each with its
+       reason beside it. Other settings moved the stop to another trip, so
+       the settings are kept only as a set that runs at every corner. The
+       wake bench is split into wake, wake_complement and wake_gates, one
+       ngspice run each, the two new ones with project rows at 3 us.
+     - ``signoff sim signoff/kauri.toml wake wake_complement wake_gates``,
+       one corner a run: every run goes through at the four corners, wake
+       1.211, 1.044, 1.127, 1.294 us, wake_complement 1.168, 1.211, 1.001,
+       1.211 us, wake_gates 1.001, 1.168, 1.001, 1.168 us (typ, ss_cold,
+       ff_hot, ss_hot_low), no error after rdy. CI: see the README.
+       stretch_12mhz at ff_hot still stops at 5.614 us, also with itl4 300,
+       and is printed as a stop (it gates nothing).
+   * - R23
+     - CI needed 240 core-minutes, the whole 120-minute limit on a 2-core
+       machine before the model and the logic are added.
+     - blocks later landings on a small machine
+     - The threshold search runs in one transient a sample at reltol 1e-3,
+       the wake bench is three benches, the power deck runs on KLU. The rx,
+       wake and powerup decks kept their solver settings, because every
+       looser setting that was tried stopped one case on the time step (the
+       CPU time page).
+     - CI on a clean clone, in the README: CI_CPU_FIGURE. The aim of 150
+       core-minutes is not met and stays in the pending list.
+   * - R24
+     - The rx bench's highest V_C2 included slice b's first load after the
+       release, which follows no capacitor reset.
+     - minor
+     - The rx bench also prints c2_ready_max_v, the highest V_C2 on either
+       slice after rdy rises, and ready_us.
+     - CI: C2_READY_FIGURES, in the README beside the headroom rows.
    * - R25
      - At the crossing ss, 1.32 V, -40 C the startup, threshold and headroom
        benches found no operating point, and at the four corners the

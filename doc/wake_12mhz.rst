@@ -1,11 +1,15 @@
 Wake-up at 12 MHz
 =================
 
-The wake bench releases pd while the pin carries a PWM stream and measures the
+The wake benches release pd while the pin carries a PWM stream and measure the
 time from each release to the first bit of the final unbroken run of correct
-bits. benches/wake12.sp runs the same cases as benches/wake.sp (the cases are
-in benches/wake_cases.inc) at 12 MHz and 8 %, the stretch case of the
-specification. No row of CI reads it. ``make wake12`` runs it at ss_cold.
+bits. The cases are in benches/wake_cases.inc, one receiver a run, and each of
+the benches wake, wake_complement and wake_gates runs one of them. ``make
+wake12`` runs the three at ss_cold at 12 MHz and 8 %, the stretch case of the
+specification, with ``--at alpha_pct=8 --at f_mhz=12 --at tmax=1e-9``. No row
+of CI reads these runs. They keep the 1 ns step cap: with the 10 ns cap of
+the 6 MHz decks the complement run stopped on the time step at 0.695 us, in
+the reference's start-up sense inverter (sx and sxb switching in a 2.4 ns step).
 
 Cases
 -----
@@ -50,14 +54,24 @@ three runs starts with every node at 0 V.
 Result at ss_cold
 -----------------
 
+``make wake12`` on the split benches (commit 87a26b4, core extracted, with
+other simulations sharing the machine) printed 0.899 us (wake, pattern),
+0.8989 us (wake_complement) and 0.4179 us (wake_gates), no error after rdy in
+any run. The runs took 298, 438 and 483 s of wall time. The per-release
+figures count bits that happen to be right before the receiver is up, so a
+release can read shorter than the receiver's wake (0.418 us at the
+gate-level release); the worst case is not affected.
+
+Earlier result at ss_cold
+-------------------------
+
 The run was made at commit ee040f3 with the core extracted (kauri_slice and
 kauri_src from Magic's extraction of the drawn cells, kauri_st, kauri_ref and
 the kit cells as schematics)::
 
     make wake12
 
-which runs ``signoff sim signoff/kauri.toml wake12 --corner ss_cold --out
-build/wake12``. It took 21 min 11 s of wall time on one core, with other
+which then ran the three cases one after another in one ngspice process. It took 21 min 11 s of wall time on one core, with other
 simulations sharing the machine: about 4.5 min for the first run, 7 min for
 the second and 9 min for the gate-level third.
 
@@ -93,5 +107,4 @@ rather than 0.2 ns before it. The bit check still classed it as a release at an
 edge.
 
 The bench's time-out was 12 minutes when the target was first run (commit
-09372b2), and that run was stopped in its second part. The wake12 bench now has
-``minutes = 40`` in signoff/kauri.toml.
+09372b2), and that run was stopped in its second part.
