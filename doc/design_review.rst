@@ -504,7 +504,7 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
        wake and powerup decks kept their solver settings, because every
        looser setting that was tried stopped one case on the time step (the
        CPU time page).
-     - CI on a clean clone, in the README: CI_CPU_FIGURE. The aim of 150
+     - CI on a clean clone of af9420d: 229.1 core-minutes, 2397 s. The aim of 150
        core-minutes is not met and stays in the pending list.
    * - R24
      - The rx bench's highest V_C2 included slice b's first load after the
@@ -512,7 +512,7 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
      - minor
      - The rx bench also prints c2_ready_max_v, the highest V_C2 on either
        slice after rdy rises, and ready_us.
-     - CI: C2_READY_FIGURES, in the README beside the headroom rows.
+     - rx at 4 %, 6 MHz, one run a corner: c2_ready_max_v 0.415 (typ), 0.254 (ss_cold), 0.623 (ff_hot), 0.543 V (ss_hot_low).
    * - R25
      - At the crossing ss, 1.32 V, -40 C the startup, threshold and headroom
        benches found no operating point, and at the four corners the
