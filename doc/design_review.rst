@@ -499,8 +499,11 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
      - CI needed 240 core-minutes, the whole 120-minute limit on a 2-core
        machine before the model and the logic are added.
      - blocks later landings on a small machine
-     - The threshold search runs in one transient a sample at reltol 1e-3,
-       the wake bench is three benches, the power deck runs on KLU. The rx,
+     - The wake bench is three benches, and the power deck runs on KLU. A
+       threshold search in one transient a sample at reltol 1e-3 stopped on
+       the time step in three ss_cold samples in CI at af9420d. The deck is
+       back to a search from the operating point, and the one-transient
+       deck is in the history (e15db7b). The rx,
        wake and powerup decks kept their solver settings, because every
        looser setting that was tried stopped one case on the time step (the
        CPU time page).
