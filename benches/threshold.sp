@@ -52,12 +52,7 @@ xw_q_b q_b vss cparasitic c=10f
 * latch resolved. An absolute voltage tolerance of 10 uV (vntol, default 1 uV), below the
 * 100 uV that reltol gives a node near 1 V, as in the wake and powerup decks: without it a
 * trial at ff_hot (sample 8) stopped on the time step at 3.594 us
-* A charge tolerance of 100 fC (chgtol, default 10 fC) is the floor under the truncation-error
-* test of every capacitor charge, so the small device and wire charges no longer set the step
-* at each phase edge; C1 and C2 (1 pF near 0.5 V) keep reltol's own bound. Over the 20 samples
-* at typ it took 1159 s against 2205 s, and gave the same threshold in 19 samples and one
-* search step less in sample 16 (sigma 0.304 % against 0.312 %)
-.options klu itl1=500 rshunt=1e12 cshunt=1e-17 vntol=1e-5 chgtol=1e-13
+.options klu itl1=500 rshunt=1e12 cshunt=1e-17 vntol=1e-5
 * the 20 ns print step also caps the time step, so the quiet 3 us before the first edge takes
 * about 150 points instead of 600; every edge and latch event still sets its own steps. Against
 * a 5 ns step, three samples (typ seed 1, ss_cold seeds 1 and 3) gave the same threshold in two
