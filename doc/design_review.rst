@@ -492,23 +492,30 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
        one corner a run: every run goes through at the four corners, wake
        1.211, 1.044, 1.127, 1.294 us, wake_complement 1.168, 1.211, 1.001,
        1.211 us, wake_gates 1.001, 1.168, 1.001, 1.168 us (typ, ss_cold,
-       ff_hot, ss_hot_low), no error after rdy. CI: see the README.
+       ff_hot, ss_hot_low), no error after rdy. CI on a clean clone of
+       d476bc7: wake 1.211, 1.044, 1.127, 1.294 us, wake_complement 1.168,
+       1.211, 1.001, 1.211 us, wake_gates 1.001, 1.168, 1.001, 1.168 us, no
+       error after rdy.
        stretch_12mhz at ff_hot still stops at 5.614 us, also with itl4 300,
        and is printed as a stop (it gates nothing).
    * - R23
      - CI needed 240 core-minutes, the whole 120-minute limit on a 2-core
        machine before the model and the logic are added.
      - blocks later landings on a small machine
-     - The wake bench is three benches, and the power deck runs on KLU. A
-       threshold search in one transient a sample at reltol 1e-3 stopped on
-       the time step in three ss_cold samples in CI at af9420d. The deck is
-       back to a search from the operating point, and the one-transient
-       deck is in the history (e15db7b). The rx,
-       wake and powerup decks kept their solver settings, because every
-       looser setting that was tried stopped one case on the time step (the
-       CPU time page).
-     - CI on a clean clone of af9420d: 229.1 core-minutes, 2397 s. The aim of 150
-       core-minutes is not met and stays in the pending list.
+     - The wake bench is three benches, the power deck runs on KLU, and the
+       wake deck on the pattern carries a 100 fC charge tolerance and 1000
+       Newton iterations a step. In the rx run 88 % of the time is device
+       evaluation, and about 70 % of the time points fall at the pin edges.
+       Every looser setting that cuts them
+       (a charge tolerance of 100 or 50 fC, trtol above 1, wider step caps,
+       a threshold search in one transient) stopped some run on the time
+       step: after a failed Newton try every retry starts from the failed
+       iterate, which holds NaN. Each is recorded with its figures on the
+       page CPU time of the CI run.
+     - CI on a clean clone of af9420d: 229.1 core-minutes, 2397 s; of
+       d476bc7: 288.3 core-minutes, 2469 s, threshold ss_cold sample 16
+       stopped at 100 fC (reverted). The aim of 150 core-minutes is not met;
+       the README gives the last CI run.
    * - R24
      - The rx bench's highest V_C2 included slice b's first load after the
        release, which follows no capacitor reset.

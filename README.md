@@ -33,13 +33,15 @@ The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
 of one clean clone with an empty HOME on 8 cores on 2026-12-24, at commit
-cfdb83b. It took 35.8 minutes (2146 s) and 246.3 core-minutes, against an aim
-of 30 minutes and 240 core-minutes. The longest bench was wake at typ, 542 s
-(9.0 minutes). core.toml ended in SIGNOFF PASS and kauri.toml in SIGNOFF OPEN:
-everything that failed is in the pending list. The real-number model is not
-built. The CI run before it, at 168a3d1, gave the same figures outside the
-threshold bench, where one sample at ff_hot stopped on the time step; the
-threshold deck then gained vntol 1e-5.
+889490a. It took 46.2 minutes (2774 s) and 326.2 core-minutes, against an aim
+of 30 minutes and 150 core-minutes and a ceiling of 45 minutes; on a 2-core
+machine that is more than its 120-minute limit. The longest single run was
+powerup at ff_hot, 590 s (9.8 minutes), against an aim of 8. The rx run at typ
+took 454 s alone that day and 533 s in this CI beside nine other runs; the
+page CPU time of the CI run records where the time goes and the settings
+tried. Neither aim is met, and both stand in `signoff/pending`. core.toml ended in SIGNOFF PASS
+and kauri.toml in SIGNOFF OPEN: everything that failed is in the pending list.
+The real-number model is not built.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -48,7 +50,7 @@ threshold deck then gained vntol 1e-5.
 | noise, an estimate from .noise | 0.6 mV | 0.389 mV | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 67.7 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 187.0 nA at ff_hot (worst), 2.1 nA at ss_cold | CI, powerdown bench, core extracted |
-| wake | 3 us | 1.211 (typ), 1.211 (ss_cold), 1.294 us (ss_hot_low), no error after rdy; at ff_hot a time-step stop, listed | CI, wake bench, core extracted |
+| wake, pattern released low and high | 3 us | 1.211 (typ), 1.044 (ss_cold), 1.127 (ff_hot), 1.294 us (ss_hot_low), no error after rdy | CI, wake bench, core extracted |
 | reference_startup | 2 us | 0.568 to 0.703 us | CI, startup bench, schematic |
 | core_decode (core.toml) | 0 | 0 at every corner | CI, core bench, extracted |
 | model rows, logic_bench, flow rows | | not built | |
@@ -61,6 +63,8 @@ threshold deck then gained vntol 1e-5.
 | floor_gain, ss_cold | 5 % | -16.9 %, listed | CI, headroom bench, core extracted |
 | powerdown_latches | 50 mV | 0.0195 mV worst | CI, powerdown bench |
 | powerup_errors | 0 | 0 at every corner | CI, powerup bench, core extracted, gate-level logic |
+| wake_complement, released low, at an edge and high | 3 us | 1.168 (typ), 1.211 (ss_cold), 1.001 (ff_hot), 1.211 us (ss_hot_low) | CI, wake_complement bench, core extracted |
+| wake_gates, gate-level logic, released at an edge | 3 us | 1.001 (typ), 1.168 (ss_cold), 1.001 (ff_hot), 1.168 us (ss_hot_low) | CI, wake_gates bench, core extracted, gate-level logic |
 
 | cell | area | extracted wiring capacitance |
 |---|---|---|
@@ -69,8 +73,12 @@ threshold deck then gained vntol 1e-5.
 
 The stretch rows, printed only: stretch_alpha2 0 errors at every corner;
 stretch_12mhz 0 at typ, ss_cold and ss_hot_low and a time-step stop at
-ff_hot (CI). The highest V_C2 of the rx bench at 4 %, 6 MHz is 0.512 V (typ),
-0.290 V (ss_cold), 0.820 V (ff_hot) and 0.601 V (ss_hot_low). The threshold
+ff_hot (CI). The input range to set against the headroom rows, which hold
+both inputs at 0.65 V: the highest V_C2 of the rx bench at 4 %, 6 MHz after
+rdy rises is 0.415 V (typ), 0.254 V (ss_cold), 0.623 V (ff_hot) and 0.543 V
+(ss_hot_low); over the whole run, with slice b's first load after the release,
+0.512, 0.290, 0.820 and 0.601 V (CI, rx bench, core extracted). The threshold
+The threshold
 sigma was brought under its limit by a longer source mirror unit and a
 comparator at twice the current (doc/failures/threshold_sigma.rst); the
 slice's lock-up after a compare beyond the input range is mended by floor
@@ -97,7 +105,10 @@ On a fresh machine with the tools below:
 
 `make build`, which both need, first installs the Python packages that the
 scripts and tests use (`make setup`). `make typ` runs the specification's case
-alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical.
+alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical. Typed in a
+fresh clone of 889490a with an empty HOME on an idle 8-core machine, it
+printed its table, 0 errors in 64 bits, 471 s after it was typed, against an
+aim of 5 minutes (in `signoff/pending`); the rx run itself is almost all of it.
 `make stretch` runs the two stretch cases (2 % at 6 MHz, 8 % at 12 MHz) at
 typical, or at the corner given by `STRETCH_CORNER`.
 
