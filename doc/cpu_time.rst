@@ -70,6 +70,12 @@ Changes kept
        figures as in CI at af9420d (1.044, 1.127, 1.294 us). In CI at d476bc7
        the four runs took 108 to 122 s with the same figures
 
+In CI the runs start in the order of the rows, the specification's first.
+With the project rows powerup_errors, wake_gates and wake_complement moved to
+the head of the project rows, powerup started 25 minutes into the run instead
+of 33, and CI at 5c1f5c0 took 2530 s and 319.5 core-minutes against 2774 s and
+326.2 at 889490a, with the same figures.
+
 The charge tolerance is the floor under ngspice's truncation-error test of
 each capacitor charge: a charge below it is judged against it rather than
 against itself. At 100 fC the gate, junction and wire charges of the small

@@ -514,8 +514,9 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
        page CPU time of the CI run.
      - CI on a clean clone of af9420d: 229.1 core-minutes, 2397 s; of
        d476bc7: 288.3 core-minutes, 2469 s, threshold ss_cold sample 16
-       stopped at 100 fC (reverted). The aim of 150 core-minutes is not met;
-       the README gives the last CI run.
+       stopped at 100 fC (reverted); of 5c1f5c0, with the longest project rows
+       first: 319.5 core-minutes, 2530 s, longest run 585 s. The aim of 150
+       core-minutes is not met (pending row ci_time).
    * - R24
      - The rx bench's highest V_C2 included slice b's first load after the
        release, which follows no capacitor reset.
@@ -549,4 +550,6 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
      - blocks a make target that the specification names
      - ``make layout`` depends on ``make build``, which builds the d_cosim
        model, the gate-level netlist and the drawings.
-     - ``make layout`` in a fresh clone with an empty HOME (the README).
+     - ``make layout`` in a fresh clone of 889490a with an empty HOME: SIGNOFF
+       PASS for core.toml, the core bench at typ errors = 0 extracted, the rx
+       bench at typ 0 bits in each of its rows, exit status 0 after 708 s.

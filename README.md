@@ -33,14 +33,16 @@ The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
 of one clean clone with an empty HOME on 8 cores on 2026-12-24, at commit
-889490a. It took 46.2 minutes (2774 s) and 326.2 core-minutes, against an aim
-of 30 minutes and 150 core-minutes and a ceiling of 45 minutes; on a 2-core
-machine that is more than its 120-minute limit. The longest single run was
-powerup at ff_hot, 590 s (9.8 minutes), against an aim of 8. The rx run at typ
-took 454 s alone that day and 533 s in this CI beside nine other runs; the
-page CPU time of the CI run records where the time goes and the settings
-tried. Neither aim is met, and both stand in `signoff/pending`. core.toml ended in SIGNOFF PASS
-and kauri.toml in SIGNOFF OPEN: everything that failed is in the pending list.
+5c1f5c0. It took 42.2 minutes (2530 s) and 319.5 core-minutes, against an aim
+of 30 minutes and 150 core-minutes; on a 2-core machine that is more than its
+120-minute limit. The longest single run was powerup at ff_hot, 585 s (9.8
+minutes), against an aim of 8. The CI run before it, at 889490a, gave the same
+figures in 2774 s and 326.2 core-minutes, with the longest project rows last.
+The rx run at typ took 454 s
+alone that day and 533 s in CI at 889490a beside nine other runs; the page
+CPU time of the CI run records where the time goes and the settings tried.
+Neither aim is met, and both stand in `signoff/pending`. core.toml ended in
+SIGNOFF PASS and kauri.toml in SIGNOFF OPEN: everything that failed is in the pending list.
 The real-number model is not built.
 
 | row | limit | figure | run |
@@ -88,13 +90,14 @@ sinks on the latch (doc/failures/slice_lockup.rst). The crossings and the
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
 
-`make layout`, on a clean clone of 663034b with an empty HOME (the drawn
-cells are the same at every later commit), printed: `signoff run
-signoff/core.toml` SIGNOFF PASS (drc, lvs, pex, the core bench at four
-corners and the planted layout fault); `signoff extract` wrote the
-extracted netlists; the core bench at typ on them gave errors = 0; the rx
-bench at typ met decode_typ, decode, stretch_alpha2 and stretch_12mhz with
-0 bits. The picture of the drawn core is doc/kauri_core.png.
+`make layout`, typed in a fresh clone of 889490a with an empty HOME, first
+ran `make build` (the d_cosim model, the gate-level logic, the drawings),
+then printed: `signoff run signoff/core.toml` SIGNOFF PASS (drc, lvs, pex,
+the core bench at four corners and the planted layout fault); `signoff
+extract` wrote the extracted netlists; the core bench at typ on them gave
+errors = 0; the rx bench at typ met decode_typ, decode, stretch_alpha2 and
+stretch_12mhz with 0 bits. It exited with status 0 after 708 s.
+The picture of the drawn core is doc/kauri_core.png.
 
 ## Use
 
