@@ -80,7 +80,6 @@ both inputs at 0.65 V: the highest V_C2 of the rx bench at 4 %, 6 MHz after
 rdy rises is 0.415 V (typ), 0.254 V (ss_cold), 0.623 V (ff_hot) and 0.543 V
 (ss_hot_low); over the whole run, with slice b's first load after the release,
 0.512, 0.290, 0.820 and 0.601 V (CI, rx bench, core extracted). The threshold
-The threshold
 sigma was brought under its limit by a longer source mirror unit and a
 comparator at twice the current (doc/failures/threshold_sigma.rst); the
 slice's lock-up after a compare beyond the input range is mended by floor
