@@ -43,22 +43,60 @@ belongs to the bench alone.
 Fix
 ---
 
-Not in the product. A deck with three 50 % warm-up bits on slice b, each
-followed by one of slice a, and the search on its fourth bit removes the
-error: on samples 1 to 4 at each corner the thresholds of that lead, one
-trial a transient from the operating point, and of a search in one transient
-agreed exactly, and both sat one to three search steps (0.19 % each) above
-the bench's. The threshold sigma at ss_hot_low over 20 samples went from
-0.375 % (CI at cfdb83b) to 0.415 % (``signoff sim signoff/kauri.toml
-threshold --corner ss_hot_low`` at reltol 1e-3, core extracted).
+Slice b now integrates three 50 % warm-up bits, each followed by a 50 % bit
+of slice a, and the search runs on b's fourth bit and every second bit after
+it, in one transient from the operating point. Over all 80 samples, 8 side by
+side (``signoff sim signoff/kauri.toml threshold --corner
+typ,ss_cold,ff_hot,ss_hot_low --samples 20 -j 8``, core extracted, the deck as
+kept), each sample's threshold stood at or above that of the former bench, run
+the same way on the same day, by the number of search steps (0.1875 % each)
+below.
 
-The one-transient deck (e15db7b) did not run through: at reltol 1e-3 it
-stopped on the time step in three ss_cold samples in CI at af9420d, and at
-the configuration's reltol 1e-4 sample 18 at typ failed Newton at the first
-halt and gave no bracket. The search from the operating point with the longer
-lead, a trial two periods longer, was run on samples 1 to 4 only. So the
-bench still measures slice b's second bit, and its thresholds read low by the
-amounts above. The offset differs from sample to sample, so the
-threshold_sigma row moves with it: 0.415 % with the longer lead against
-0.375 % at ss_hot_low, both under the 0.6 % limit. The item stays in the
-pending list (threshold_lead).
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0 steps
+     - 1
+     - 2
+     - 3
+     - 4
+   * - typ
+     - 0
+     - 0
+     - 19
+     - 1
+     - 0
+   * - ss_cold
+     - 0
+     - 0
+     - 14
+     - 6
+     - 0
+   * - ff_hot
+     - 1
+     - 7
+     - 12
+     - 0
+     - 0
+   * - ss_hot_low
+     - 0
+     - 2
+     - 6
+     - 10
+     - 2
+
+The shifts follow the second-bit errors of the table above, corner by corner.
+The threshold sigma became 0.325 (typ), 0.434 (ss_cold), 0.231 (ff_hot) and
+0.410 % (ss_hot_low), against 0.312, 0.441, 0.278 and 0.375 % for the former
+bench in the same comparison and in CI of the four-trial deck on
+2026-12-24 (a revision not in the history), all within the 0.6 %
+limit. Three samples at ss_hot_low needed the upper end of the middle 3 %
+tried: two lay above it and took the outer search, eight trials in all, and
+one (sample 13, 1.40625 %) lay just below it, five trials.
+
+An earlier search in one transient (e15db7b) stopped on the time step in
+three ss_cold samples at reltol 1e-3, and at reltol 1e-4 gave no bracket at
+typ sample 18. The present deck, at the configuration's reltol 1e-4, ran all
+80 samples through; its own first form lost the trial edges' breakpoints
+(note: threshold search in one transient stepped over its trial edges).
