@@ -44,6 +44,11 @@ prints move with it: 229.1 at af9420d, 288.3 at d476bc7.
 Changes kept
 ------------
 
+The two threshold decks below that came before the one kept, the four-trial
+search from the operating point and the first search in one transient, were
+run on 2026-12-24 and 2026-12-25 from revisions that are not in the history;
+they are named here by what they changed.
+
 .. list-table::
    :header-rows: 1
 
@@ -69,12 +74,73 @@ Changes kept
      - 185 s, wake_us 1.2106 us; at ss_cold, ff_hot and ss_hot_low the same
        figures as in CI at af9420d (1.044, 1.127, 1.294 us). In CI at d476bc7
        the four runs took 108 to 122 s with the same figures
+   * - threshold deck: the operating point straight from gmin stepping
+       (``noopiter``); four bisection trials over the middle 3 % of the
+       search, with the ends of that 3 % tried only when no trial moved them,
+       instead of five over the whole 6 %
+     - all 80 samples (20 at each of the four corners), 8 samples side by
+       side (``signoff sim signoff/kauri.toml threshold --samples 20 -j 8``)
+     - 400 trials, 6260 s summed over the runs, in CI at 5c1f5c0, beside the
+       other benches
+     - 320 trials, 4604 s summed over the runs; the same threshold in every
+       one of the 80 samples. Four trials give the same bracket as five
+       whenever the threshold lies in the middle 3 %, as every sample did:
+       the fifth trial of the wider search only showed that an end of the
+       middle 3 % decided its own way. Copies of typ sample 1 with the
+       measured bit's fall moved later by 1 % and 2 % of the period and
+       earlier by 2 % took the outer paths of the new search (8, 8 and 5
+       trials) and gave the same thresholds as the old deck on the same
+       copies (-1.594, -2.531 and +1.406 %).
+       Newton from the initial guess had converged in none of the 400 trials
+       of that CI run, and gmin stepping clears the node voltages before it
+       starts, so skipping the first try leaves the operating point as it
+       was; at typ it took about 650 Newton iterations instead of 1200
+   * - threshold deck: the whole search in one transient a sample, after
+       three warm-up bits of slice b instead of one, each later trial two
+       periods after the last; a transient that ngspice stops is made again
+       once from the operating point
+     - all 80 samples, 8 side by side on an otherwise idle machine
+       (``signoff sim signoff/kauri.toml threshold --corner
+       typ,ss_cold,ff_hot,ss_hot_low --samples 20 -j 8``), both decks on the
+       same day
+     - 320 trials in 320 transients, 4984 s summed over the runs (the
+       four-trial deck of the row above)
+     - 329 trials in 80 transients, 3714 s summed over the runs (the deck as
+       kept),
+       25 % less, with no stop and no transient made again. The thresholds
+       moved up by 0 to 4 search steps, the former bench's settling error
+       (note: threshold bench measured before the source's cascode bias had
+       settled). A copy of the new deck that starts every trial afresh from
+       the operating point, with the same warm-up, gave the same threshold in
+       39 of the 40 samples at typ and ss_hot_low and one step (0.19 %) less
+       in ss_hot_low sample 10, in 5134 s for those 40 samples
 
 In CI the runs start in the order of the rows, the specification's first.
 With the project rows powerup_errors, wake_gates and wake_complement moved to
 the head of the project rows, powerup started 25 minutes into the run instead
 of 33, and CI at 5c1f5c0 took 2530 s and 319.5 core-minutes against 2774 s and
 326.2 at 889490a, with the same figures.
+
+CI of the four-trial threshold deck on 2026-12-24 took 2621 s and 330.0
+core-minutes, with the same figures in every row. Summed over the runs of each
+bench: threshold 100.2 minutes (320 trials) against 104.3 (400 trials) at
+5c1f5c0, rx 107.4 against 95.6, powerup 36.5 against 36.2, wake_gates 23.1
+against 23.1, wake_complement 20.9 against 18.9. The rx, powerup and wake runs
+did not change between the two commits, so the machine ran about 12 % slower
+in the second. Scaled by that, the threshold bench would have taken about 89
+minutes at the first run's speed, 14 % less; the comparison in the table
+above, 8 threshold samples side by side and nothing else running, gave 26 %
+less. The core-minutes of one CI run move with the machine by about as much
+as this change.
+
+CI of the threshold search in one transient a sample on 2026-12-25 took
+2392 s and 299.7 core-minutes, with the same figures as the four-trial deck's in every
+row except threshold_sigma, whose thresholds carry the longer lead (0.325,
+0.434, 0.231 and 0.410 %, each sample as in the comparison in the table
+above). Summed over the runs: threshold 67.1 minutes against 100.2 with
+the four-trial deck, rx 103.9 against 107.4, powerup 38.3 against 36.5, wake_gates 25.5
+against 23.1. No threshold transient was made again. The longest run was rx
+at ss_hot_low, 636 s.
 
 The charge tolerance is the floor under ngspice's truncation-error test of
 each capacitor charge: a charge below it is judged against it rather than
@@ -105,13 +171,26 @@ deck's settings), and what the setting did over whole runs:
        at typ (105 ns) and every powerup run
    * - ``chgtol=3e-14``
      - 26,252
-     - not run whole
+     - on 2026-12-24, side by side: of the rx runs, typ at 2 %, 6 MHz stopped on
+       the time step at 0.65 us and ss_cold at 8 %, 12 MHz at 2.03 us, while
+       ss_cold at 4 % and at 2 %, 6 MHz gave no bit errors, as in CI, and
+       c2_max_v within 0.2 mV of CI (the others were stopped unfinished); on the powerup deck all four
+       corners and on the power deck at typ stopped
+   * - ``chgtol=5e-14``
+     - not counted
+     - rx runs on 2026-12-24, side by side: ss_cold and ss_hot_low at 4 %,
+       6 MHz stopped at 4.31 and 8.40 us; ss_cold and ss_hot_low at 2 % and
+       at 12 MHz gave no bit errors, as in CI, in 336 to 429 s (the others
+       were stopped unfinished)
    * - ``method=trap``
      - 26,127
      - not run whole
    * - ``xtrtol=3``
      - 25,621
-     - stopped a case in an earlier session
+     - the twelve rx runs on 2026-12-24, side by side: the run at typ, 2 %,
+       6 MHz stopped on the time step at 5.901 us, and the other runs were
+       stopped unfinished; an earlier trial of this setting had also stopped
+       a case
    * - 2 ns step cap, with ``chgtol=1e-13``
      - 18,047
      - not run whole
@@ -122,20 +201,42 @@ deck's settings), and what the setting did over whole runs:
      - 31,829, 31,762
      - no change
 
+On 2026-12-24 the charge tolerance was tried on each remaining whole-receiver
+deck alone, at every corner of its rows, 8 runs side by side:
+
+- powerup at 50 fC and 30 fC: all eight runs stopped on the time step,
+  between 4.28 and 7.11 us.
+- wake_gates at 100 fC: all four runs stopped (0.80 to 1.68 us); at 50 fC
+  ss_cold, ff_hot and ss_hot_low stopped and typ went through with the same
+  wake_us, 1.0008 us, in 336 s against 364 s in CI of the four-trial deck.
+- wake_complement at 100 fC: ff_hot stopped at 1.60 us and typ went through
+  (1.1675 us, 215 s against 321 s); the other two were stopped unfinished.
+  At 50 fC ss_hot_low stopped at 3.71 us, and typ, ss_cold and ff_hot gave
+  the figures of CI (1.1675, 1.2110, 1.0006 us) in 277, 254 and 221 s
+  against 321, 309 and 312 s.
+- power at 50 fC and 30 fC: both stopped, at 2.29 and 1.94 us.
+
+KLU, which took a fifth off the power run, gave no gain on the other
+gate-level decks on 2026-12-24: wake_gates went through at every corner with the
+same wake_us in 344 to 404 s side by side (318 to 364 s in CI), and powerup
+took 511 to 586 s at ss_cold, typ and ss_hot_low (516 to 544 s in CI) and
+stopped on the time step at ff_hot, at 7.37 us.
+
 The threshold deck with a charge tolerance of 100 fC took 1159 s over the 20
 samples at typ against 2205 s with the default, run side by side, and gave the
 same threshold in 19 samples and one search step (0.19 %) less in sample 16.
-In CI at d476bc7 ss_cold sample 16 stopped on the time step at 3.599 us, at
-the phase inverter int_a. With 50 fC the 80 samples at the four corners ran
-one corner after another, 8 at a time: ss_cold went through (sample 16 at
+In CI at d476bc7 ss_cold sample 16 stopped on the time step at 3.599 us, with
+ngspice naming the phase inverter's output int_a. With 50 fC the 80 samples
+at the four corners ran one corner after another, 8 at a time: ss_cold went through (sample 16 at
 0.281 %, as with the default), and ff_hot sample 20 stopped the same way at
 3.426 us. Neither is kept.
 
-The threshold search in one transient a sample (e15db7b) took about 27 %
-less time than five trials from the operating point, but did not run
+An earlier threshold search in one transient a sample (e15db7b) took about
+27 % less time than five trials from the operating point, but did not run
 through: at reltol 1e-3 three ss_cold samples stopped on the time step (CI at
 af9420d), and at reltol 1e-4 sample 18 at typ failed Newton at its first halt
-and gave no bracket.
+and gave no bracket. The search in one transient that is kept
+differs from it in its lead and in how it redraws the trial phases.
 
 Why the looser settings stop
 ----------------------------
@@ -157,6 +258,22 @@ chain (d4 from 1.28 to 0.91 V at typ in the gate-level wake run). The
 settings above only make such steps likelier; which run stops changes with
 every setting, so a setting is kept only for a deck whose runs all went
 through at every corner.
+
+Three facts of the simulator and the kit's model stand behind this. The
+installed ngspice 45 is built with ``--enable-predictor`` (``version -f``),
+but in its sources (src/maths/ni/nipred.c, niiter.c and
+src/spicelib/analysis/dctran.c in imr/ngspice, read, not traced in the
+installed binary) the predictor writes its estimate into the solution
+vector that the first solve overwrites, while the first load of each Newton
+solve, and the previous solution that the OSDI load hands to a model, come
+from the last iterate. An OSDI device therefore starts every time point from
+the last solution, and a retry after a failed try from the failed iterate.
+In a transient, Newton's limit is raised to at least 100 iterations whatever
+``itl4`` says. The kit's PSP 103 source
+($PDK_ROOT/ihp-sg13g2/libs.tech/verilog-a/psp103) calls no ``$limit``, so
+no Newton step is bounded at a transistor's terminals. A try across a fast
+edge can thus carry a node far past the rails and into an overflow inside
+the model, and nothing in a deck can bound it.
 
 Not met
 -------

@@ -128,13 +128,17 @@ Findings
        error of 0.5 % at typ and -1 % at 12 MHz.
      - costs margin, threatens model agreement
      - Output 2 dumps into a fifth 1 pF unit that is reset while the pin is
-       high. The threshold bench integrates one full period before the measured
-       bit.
+       high. The threshold bench integrates three full periods of slice b,
+       each followed by one of slice a, before its first trial bit.
      - Threshold bench, nominal, with a warm-up bit on each slice before
        the measured bit: +0.023 % (typ), +0.023 % (ss_cold), -0.023 % (ff_hot),
        +0.211 % (ss_hot_low). Measured on the first integrated bit instead, the
-       bench printed +2.65 % at typ (a note in doc/failures). The comparison
-       with the whole-receiver threshold waits for the model.
+       bench printed +2.65 % at typ (a note in doc/failures). With three
+       warm-up bits of slice b and the core extracted (the deck as kept,
+       ``signoff sim signoff/kauri.toml threshold --samples 0``): +0.281 %
+       at typ, ss_cold and ff_hot and +1.031 % at ss_hot_low, where the
+       systematic offset exceeds the 0.36 % that the plan budgets. The
+       comparison with the whole-receiver threshold waits for the model.
    * - R10
      - At ss_hot_low with V_C2 at 0.63 V the input pair's tail had 70 mV where it
        needs 120 mV.
@@ -502,21 +506,30 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
      - CI needed 240 core-minutes, the whole 120-minute limit on a 2-core
        machine before the model and the logic are added.
      - blocks later landings on a small machine
-     - The wake bench is three benches, the power deck runs on KLU, and the
+     - The wake bench is three benches, the power deck runs on KLU, the
        wake deck on the pattern carries a 100 fC charge tolerance and 1000
-       Newton iterations a step. In the rx run 88 % of the time is device
+       Newton iterations a step, and the threshold search takes four trials
+       a sample where it took five, with the operating point straight from
+       gmin stepping. In the rx run 88 % of the time is device
        evaluation, and about 70 % of the time points fall at the pin edges.
-       Every looser setting that cuts them
-       (a charge tolerance of 100 or 50 fC, trtol above 1, wider step caps,
-       a threshold search in one transient) stopped some run on the time
+       The threshold search runs in one transient a sample, after a longer
+       lead, with 25 % less time over the 80 samples. Every looser setting
+       that cuts the whole-receiver runs (a charge tolerance of 100 or 50 fC,
+       trtol above 1, wider step caps) stopped some run on the time
        step: after a failed Newton try every retry starts from the failed
        iterate, which holds NaN. Each is recorded with its figures on the
        page CPU time of the CI run.
      - CI on a clean clone of af9420d: 229.1 core-minutes, 2397 s; of
        d476bc7: 288.3 core-minutes, 2469 s, threshold ss_cold sample 16
        stopped at 100 fC (reverted); of 5c1f5c0, with the longest project rows
-       first: 319.5 core-minutes, 2530 s, longest run 585 s. The aim of 150
-       core-minutes is not met (pending row ci_time).
+       first: 319.5 core-minutes, 2530 s, longest run 585 s; of the four-trial
+       threshold deck (a revision not in the history), with 320 threshold trials instead of 400 and the same thresholds: 330.0
+       core-minutes, 2621 s, longest run 709 s (rx at ss_cold), on a machine
+       that ran the same rx runs 12 % slower than at 5c1f5c0; of the first revision
+       with the threshold search in one transient (not in the history either): 299.7 core-minutes,
+       2392 s, threshold 67.1 core-minutes against 100.2, longest run 636 s
+       (rx at ss_hot_low). The aim of 150 core-minutes is not met (pending
+       row ci_time).
    * - R24
      - The rx bench's highest V_C2 included slice b's first load after the
        release, which follows no capacitor reset.

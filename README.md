@@ -32,15 +32,18 @@ pin edge or a local completion event, and the macro has no clock of its own.
 The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
-of one clean clone with an empty HOME on 8 cores on 2026-12-24, at commit
-5c1f5c0. It took 42.2 minutes (2530 s) and 319.5 core-minutes, against an aim
+of one clean clone with an empty HOME on 8 cores on 2026-12-25, from a
+revision with the threshold deck of today's tree that is not in the history.
+It took 39.9 minutes (2392 s) and 299.7 core-minutes, against an aim
 of 30 minutes and 150 core-minutes; on a 2-core machine that is more than its
-120-minute limit. The longest single run was powerup at ff_hot, 585 s (9.8
-minutes), against an aim of 8. The CI run before it, at 889490a, gave the same
-figures in 2774 s and 326.2 core-minutes, with the longest project rows last.
-The rx run at typ took 454 s
-alone that day and 533 s in CI at 889490a beside nine other runs; the page
-CPU time of the CI run records where the time goes and the settings tried.
+120-minute limit. The longest single run was rx at ss_hot_low, 636 s (10.6
+minutes), against an aim of 8. The threshold bench there searched each sample
+in one transient, after a longer lead than before, and took 67.1 core-minutes
+summed over its 80 runs against 100.2 in CI of the four-trial threshold deck
+on 2026-12-24, where the whole run took 2621 s and 330.0 core-minutes; the rx
+runs took 103.9 and 107.4. The rx
+run at typ took 454 s alone on an idle machine on 2026-12-24; the page CPU
+time of the CI run records where the time goes and the settings tried.
 Neither aim is met, and both stand in `signoff/pending`. core.toml ended in
 SIGNOFF PASS and kauri.toml in SIGNOFF OPEN: everything that failed is in the pending list.
 The real-number model is not built.
@@ -48,7 +51,7 @@ The real-number model is not built.
 | row | limit | figure | run |
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
-| threshold_sigma, 20 samples | 0.6 % | 0.312 (typ), 0.441 (ss_cold), 0.278 (ff_hot), 0.375 % (ss_hot_low) | CI, threshold bench, core extracted |
+| threshold_sigma, 20 samples | 0.6 % | 0.325 (typ), 0.434 (ss_cold), 0.231 (ff_hot), 0.410 % (ss_hot_low) | CI, threshold bench, core extracted |
 | noise, an estimate from .noise | 0.6 mV | 0.389 mV | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 67.7 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 187.0 nA at ff_hot (worst), 2.1 nA at ss_cold | CI, powerdown bench, core extracted |
