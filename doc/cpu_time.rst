@@ -142,6 +142,20 @@ the four-trial deck, rx 103.9 against 107.4, powerup 38.3 against 36.5, wake_gat
 against 23.1. No threshold transient was made again. The longest run was rx
 at ss_hot_low, 636 s.
 
+CI at a508f19, which holds the same decks, ran later on 2026-12-25 on a clean
+clone with an empty HOME, the 8 cores otherwise idle: 1761 s and 215.3
+core-minutes, with the same figures in every row. Summed over the runs: rx
+71.9 minutes, threshold 47.2, powerup 29.4, wake_gates 18.7, wake_complement
+15.0, powerdown 7.4, power 7.0, wake 6.5, edge 4.9, startup 3.4. The longest
+run was powerup at ff_hot, 468 s, and the rx runs of the decode row took
+415 to 455 s each beside the others. The four benches whose sums are given
+for both runs took 23 to 31 % less than in the run before, with no change
+to any deck, so the machine ran about 30 % faster; on
+that run the 30-minute and 8-minute aims held and the 150 core-minutes did
+not. ``make typ`` in a fresh clone of a508f19 with an empty HOME, alone on the
+machine after that CI, printed its table after 323 s, of which the rx run
+took 311 s.
+
 The charge tolerance is the floor under ngspice's truncation-error test of
 each capacitor charge: a charge below it is judged against it rather than
 against itself. At 100 fC the gate, junction and wire charges of the small
@@ -278,9 +292,10 @@ the model, and nothing in a deck can bound it.
 Not met
 -------
 
-The aim of 150 core-minutes, 30 minutes and no run over 8 minutes, and the
-5 minutes for ``make typ``, are not met; the figures of the last CI run are in
-the README and the review table (R23). A real cut needs the time-step stops
+The aim of 150 core-minutes and the 5 minutes for ``make typ`` are not met,
+and the aims of 30 minutes and no run over 8 minutes hold only when the
+machine runs at its faster speed (CI at a508f19 above); the figures of the
+last CI run are in the README and the review table (R23). A real cut needs the time-step stops
 mended first, in the circuit or the simulator, because each of the looser
 settings above would take about a third off the whole-receiver and threshold
 runs if every run went through.

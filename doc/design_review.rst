@@ -528,8 +528,10 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
        that ran the same rx runs 12 % slower than at 5c1f5c0; of the first revision
        with the threshold search in one transient (not in the history either): 299.7 core-minutes,
        2392 s, threshold 67.1 core-minutes against 100.2, longest run 636 s
-       (rx at ss_hot_low). The aim of 150 core-minutes is not met (pending
-       row ci_time).
+       (rx at ss_hot_low); of a508f19, with the same decks, on a machine
+       that ran them about 30 % faster: 215.3 core-minutes, 1761 s, longest
+       run 468 s (powerup at ff_hot). The aim of 150 core-minutes is not met
+       (pending row ci_time).
    * - R24
      - The rx bench's highest V_C2 included slice b's first load after the
        release, which follows no capacitor reset.

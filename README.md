@@ -32,20 +32,22 @@ pin edge or a local completion event, and the macro has no clock of its own.
 The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
-of one clean clone with an empty HOME on 8 cores on 2026-12-25, from a
-revision with the threshold deck of today's tree that is not in the history.
-It took 39.9 minutes (2392 s) and 299.7 core-minutes, against an aim
-of 30 minutes and 150 core-minutes; on a 2-core machine that is more than its
-120-minute limit. The longest single run was rx at ss_hot_low, 636 s (10.6
-minutes), against an aim of 8. The threshold bench there searched each sample
-in one transient, after a longer lead than before, and took 67.1 core-minutes
-summed over its 80 runs against 100.2 in CI of the four-trial threshold deck
-on 2026-12-24, where the whole run took 2621 s and 330.0 core-minutes; the rx
-runs took 103.9 and 107.4. The rx
-run at typ took 454 s alone on an idle machine on 2026-12-24; the page CPU
-time of the CI run records where the time goes and the settings tried.
-Neither aim is met, and both stand in `signoff/pending`. core.toml ended in
-SIGNOFF PASS and kauri.toml in SIGNOFF OPEN: everything that failed is in the pending list.
+of one clean clone of a508f19 with an empty HOME on 8 cores on 2026-12-25.
+It took 29.4 minutes (1761 s) and 215.3 core-minutes, against aims of 30
+minutes and 150 core-minutes; on a 2-core machine 215 core-minutes come to
+about 108 minutes of the 120-minute limit before anything else is added. The
+longest single run was powerup at ff_hot, 468 s (7.8 minutes), against an aim
+of 8. Summed over the runs of each bench, rx took 71.9 core-minutes, the
+threshold bench (each sample searched in one transient) 47.2, powerup 29.4,
+wake_gates 18.7 and wake_complement 15.0. The same decks took 2392 s and
+299.7 core-minutes in CI earlier the same day, from a revision with
+the same threshold deck that is not in the history, with the longest run
+636 s (rx at ss_hot_low): the machine's speed moves the figures by about
+30 %, and the time aims met in the later run were missed in the earlier one.
+The page CPU time of the CI run records where the time goes and the settings
+tried. The aim of 150 core-minutes is not met, and it stands in
+`signoff/pending`. core.toml ended in SIGNOFF PASS and kauri.toml in SIGNOFF
+OPEN: everything that failed is in the pending list.
 The real-number model is not built.
 
 | row | limit | figure | run |
@@ -111,9 +113,10 @@ On a fresh machine with the tools below:
 `make build`, which both need, first installs the Python packages that the
 scripts and tests use (`make setup`). `make typ` runs the specification's case
 alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical. Typed in a
-fresh clone of 889490a with an empty HOME on an idle 8-core machine, it
-printed its table, 0 errors in 64 bits, 471 s after it was typed, against an
-aim of 5 minutes (in `signoff/pending`); the rx run itself is almost all of it.
+fresh clone of a508f19 with an empty HOME on an idle 8-core machine on
+2026-12-25, it printed its table, 0 errors in 64 bits, 323 s after it was
+typed (the rx run itself 311 s), against an aim of 5 minutes (in
+`signoff/pending`); in a fresh clone of 889490a on 2026-12-24 it took 471 s.
 `make stretch` runs the two stretch cases (2 % at 6 MHz, 8 % at 12 MHz) at
 typical, or at the corner given by `STRETCH_CORNER`.
 
