@@ -41,6 +41,14 @@ others at 16:45. The same rx run at typ took 454 s alone at 14:33 and 583 s
 in CI at 16:00 (d476bc7), beside nine other runs. The core-minutes that CI
 prints move with it: 229.1 at af9420d, 288.3 at d476bc7.
 
+Sharing the cores also costs CPU time, not only wall time. A copy of the run
+folder of threshold typ sample 1 from CI at a508f19, run with one thread as
+signoff sets it, on 2026-12-25 on an otherwise idle machine: 27.8, 30.3 and
+31.4 s alone (27.7 to 30.7 s of CPU), 26.5 to 28.7 s with four copies side by
+side, and 37.4 to 41.2 s with eight (34.1 to 35.6 s of CPU each), the same
+threshold (-0.094 %) each time. With all 8 cores busy, as in CI, a run takes
+about a fifth more CPU time than alone.
+
 Changes kept
 ------------
 
