@@ -39,7 +39,7 @@ crdy rdy 0 20f
 .tran 1n {tstop}
 
 .control
-save v(vdd) v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
+save v(vdd) v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c1a) v(xrx.xanalog.c1b) v(xrx.xanalog.c2a) v(xrx.xanalog.c2b)
 run
 
 * highest c2 on either slice
@@ -70,9 +70,12 @@ else
   echo "c2_ready_max_v withheld: rdy never rises"
 end
 
-linearize v(drive) v(dclk) v(dout) v(rdy)
+* c1 of both slices for the end voltage after rdy
+linearize v(drive) v(dclk) v(dout) v(rdy) v(xrx.xanalog.c1a) v(xrx.xanalog.c1b)
+let c1a = v(xrx.xanalog.c1a)
+let c1b = v(xrx.xanalog.c1b)
 set wr_singlescale
 set wr_vecnames
-wrdata rx.dat v(drive) v(dclk) v(dout) v(rdy)
+wrdata rx.dat v(drive) v(dclk) v(dout) v(rdy) c1a c1b
 .endc
 .end

@@ -568,3 +568,9 @@ drawn as multi-finger devices) wait for the model and are not entered yet.
      - ``make layout`` in a fresh clone of 889490a with an empty HOME: SIGNOFF
        PASS for core.toml, the core bench at typ errors = 0 extracted, the rx
        bench at typ 0 bits in each of its rows, exit status 0 after 708 s.
+   * - R43
+     - C1 ends at 0.2315 V at ss_cold, below 0.25 V.
+     - costs margin
+     - None kept: a current on U_T / R lifts ss_hot_low past the comparator's
+       input range (failure note, C1 end voltage).
+     - rx rows c1_end_low (listed) and c1_end_high.

@@ -1,8 +1,8 @@
 """Bit errors and wake-up time of the whole receiver, from a wrdata table.
 
 The table holds time and the nodes drive (the pattern source ahead of the
-1 kOhm pin resistor), dclk, dout and rdy. The wake and powerup tables add pd,
-and the wake tables the pin itself.
+1 kOhm pin resistor), dclk, dout and rdy. The rx table adds C1 of both slices
+(c1a, c1b), the wake and powerup tables pd, and the wake tables the pin itself.
 """
 
 import os
@@ -18,6 +18,7 @@ MIN_RUN = 8          # correct bits needed after the wake point
 WAKE_LIMIT = 3e-6    # a case that has not woken must read above the wake row's limit
 MIN_SLEEP = 0.5e-6   # pd high at least this long before each release
 EDGE_WINDOW = 1e-9
+HOLD_READ = 20e-9    # C1 is read this long after the rising edge that ends its integration
 
 
 class TableError(ValueError):
@@ -124,6 +125,26 @@ def errors(table, vdd):
     return sum(1 for _, sent, got, _ in decisions(table, vdd, pattern.periods(), window.start,
                                                     window.stop - window.start)
                if got != sent)
+
+
+def c1_end(table, vdd):
+    """Lowest and highest C1 end voltage over the periods that end after rdy rises.
+
+    A slice holds C1 at its end voltage while it compares, through the high
+    time of the next period, while the other slice's C1 starts from zero. So
+    the higher of the two, read HOLD_READ after each rising edge, is the end
+    voltage of the period that the edge closed.
+    """
+    time = table["time"]
+    ready = crossings(time, table["rdy"], vdd / 2, True)
+    if len(ready) == 0:
+        raise TableError("rdy never rises")
+    reads = crossings(time, table["drive"], vdd / 2, True) + HOLD_READ
+    reads = reads[(reads > ready[0]) & (reads < time[-1])]
+    if len(reads) < 2:
+        raise TableError("fewer than two periods end after rdy rises")
+    held = np.maximum(np.interp(reads, time, table["c1a"]), np.interp(reads, time, table["c1b"]))
+    return held.min(), held.max()
 
 
 def sampled(table, vdd, sent, begin, end):
@@ -290,9 +311,15 @@ def main(argv):
         paths = [os.path.join(folder, f"{name}.dat") for name in names]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
-        if mode in ("rx", "show"):
-            table = read_table(paths[0], ["time", "drive", "dclk", "dout"])
-            print(show(table, vdd) if mode == "show" else f"errors = {errors(table, vdd)}")
+        if mode == "show":
+            print(show(read_table(paths[0], ["time", "drive", "dclk", "dout"]), vdd))
+            return
+        if mode == "rx":
+            table = read_table(paths[0], ["time", "drive", "dclk", "dout", "rdy", "c1a", "c1b"])
+            lowest, highest = c1_end(table, vdd)
+            print(f"errors = {errors(table, vdd)}")
+            print(f"c1_end_min_v = {lowest:.4f}")
+            print(f"c1_end_max_v = {highest:.4f}")
             return
         if mode == "powerup":
             table = read_table(paths[0], ["time", "drive", "dclk", "dout", "rdy", "pd"])

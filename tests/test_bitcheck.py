@@ -107,6 +107,72 @@ def test_missing_file_column_or_garbled_line_fails(tmp_path):
         bitcheck.read_table(str(path), ["time", "drive", "dclk"])
 
 
+def with_c1(bits, ends, ready_at):
+    """Receiver whose slices take turns: slice a integrates the even periods, slice b the odd.
+
+    C1 ramps to ends[k] over period k, holds through the next high time, then resets.
+    """
+    table = receiver(bits)
+    time = table["time"]
+    table["rdy"] = VDD * (time > ready_at)
+    table["c1a"], table["c1b"] = np.zeros_like(time), np.zeros_like(time)
+    for index, end in enumerate(ends):
+        rise = START + index * PERIOD
+        high = (0.5 + (ALPHA if bits[(index + 1) % len(bits)] else -ALPHA)) * PERIOD
+        ramp = (time >= rise) & (time < rise + PERIOD)
+        hold = (time >= rise + PERIOD) & (time < rise + PERIOD + high + 5e-9)
+        node = table["c1b" if index % 2 else "c1a"]
+        node[ramp] = end * (time[ramp] - rise) / PERIOD
+        node[hold] = end
+    return table
+
+
+def c1_case(low_at, high_at):
+    bits = pattern.periods()
+    ends = [0.40] * (len(bits) - 1)
+    ends[3] = 0.10
+    ends[low_at], ends[high_at] = 0.30, 0.55
+    return with_c1(bits, ends, START + 10.5 * PERIOD)
+
+
+def test_c1_end_reads_the_held_slice_after_rdy_in_either_order():
+    for low_at, high_at in [(20, 41), (41, 20), (30, 31), (31, 30)]:
+        lowest, highest = bitcheck.c1_end(c1_case(low_at, high_at), VDD)
+        assert lowest == pytest.approx(0.30, abs=1e-3)
+        assert highest == pytest.approx(0.55, abs=1e-3)
+
+
+def test_c1_end_leaves_out_the_periods_before_rdy():
+    table = c1_case(20, 41)
+    table["rdy"] = VDD * (table["time"] > START + 2.5 * PERIOD)
+    assert bitcheck.c1_end(table, VDD)[0] == pytest.approx(0.10, abs=1e-3)
+
+
+def test_c1_end_without_rdy_fails():
+    table = c1_case(20, 41)
+    table["rdy"][:] = 0
+    with pytest.raises(bitcheck.TableError):
+        bitcheck.c1_end(table, VDD)
+
+
+RX_NAMES = ["drive", "dclk", "dout", "rdy", "c1a", "c1b"]
+
+
+def test_rx_command_prints_errors_and_c1_end(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "rx.dat", c1_case(20, 41), RX_NAMES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bitcheck.main(["bitcheck.py", "rx"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures == {"errors": "0", "c1_end_min_v": "0.3000", "c1_end_max_v": "0.5500"}
+
+
+def test_rx_command_fails_without_c1(tmp_path, monkeypatch):
+    write(tmp_path / "rx.dat", c1_case(20, 41), RX_NAMES[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        bitcheck.main(["bitcheck.py", "rx"])
+
+
 def test_truncated_record_fails():
     table = receiver(pattern.periods())
     keep = table["time"] < START + 40 * PERIOD
