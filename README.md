@@ -5,10 +5,14 @@ macro for a microcontroller on IHP SG13G2 (sg13_lv MOS, 1.2 V). Each bit period
 starts at a rising pin edge, and a one is a pulse longer than half the period.
 The receiver decides each bit by double integration: a current charges
 C1 = 2 C2 for the whole period and C2 only while the pin is high, so V_C2
-exceeds V_C1 exactly when the duty is above 50 %. The threshold rests on a
-capacitor ratio and a current ratio alone. Two slices work in ping-pong, one
-integrating while the other compares, latches and resets. Every phase edge is a
-pin edge or a local completion event, and the macro has no clock of its own.
+exceeds V_C1 when the duty is above 50 %, apart from a systematic offset
+(+0.28 % of the period at typ, ss_cold and ff_hot and +1.03 % at ss_hot_low,
+threshold bench, core extracted) and a shift with the previous bit, whose low
+time sets the dump voltage that output 2 carries into the next C2. The
+threshold rests mainly on a capacitor ratio and a current ratio. Two slices
+work in ping-pong, one integrating while the other compares, latches and
+resets. Every phase edge is a pin edge or a local completion event, and the
+macro has no clock of its own.
 
 ```
               +-----------+  s, ck   +--------------------+
@@ -54,7 +58,7 @@ The real-number model is not built.
 |---|---|---|---|
 | decode_typ, decode: bit errors, 64-bit pattern, 4 %, 6 MHz | 0 | 0 at typ, ss_cold, ff_hot and ss_hot_low | CI, rx bench, core extracted |
 | threshold_sigma, 20 samples | 0.6 % | 0.325 (typ), 0.434 (ss_cold), 0.231 (ff_hot), 0.410 % (ss_hot_low) | CI, threshold bench, core extracted |
-| noise, an estimate from .noise | 0.6 mV | 0.389 mV | CI, noise bench, core extracted |
+| noise, an estimate from .noise | 0.6 mV | 0.389 mV, counting the source outputs, the capacitor resets and the preamp; the noise of the subtractor sinks, the latch floor sinks and the latch is not counted | CI, noise bench, core extracted |
 | power at 6 MHz, logic included | 70 uW | 67.7 uW | CI, power bench, core extracted, gate-level logic |
 | powerdown_current | 500 nA | 187.0 nA at ff_hot (worst), 2.1 nA at ss_cold | CI, powerdown bench, core extracted |
 | wake, pattern released low and high | 3 us | 1.211 (typ), 1.044 (ss_cold), 1.127 (ff_hot), 1.294 us (ss_hot_low), no error after rdy | CI, wake bench, core extracted |
