@@ -24,10 +24,11 @@ typ: build
 	$(PYTHON) scripts/bitcheck.py show build/typ/spec/rx/typ_alpha_pct_4*/rx.dat
 
 STRETCH_CORNER ?= typ
+STRETCH_CONFIG := stretch/kauri.toml
 
 stretch: build
-	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=2 --at f_mhz=6 --out build/stretch/alpha2
-	$(SIGNOFF) sim $(CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=8 --at f_mhz=12 --out build/stretch/12mhz
+	$(SIGNOFF) sim $(STRETCH_CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=2 --at f_mhz=6 --out build/stretch/alpha2
+	$(SIGNOFF) sim $(STRETCH_CONFIG) rx --corner $(STRETCH_CORNER) --at alpha_pct=8 --at f_mhz=12 --out build/stretch/12mhz
 
 WAKE_BENCHES := wake wake_complement wake_gates
 

@@ -386,8 +386,9 @@ def test_wake_command_fails_on_an_error_after_rdy(tmp_path, monkeypatch, capsys)
 def configuration(name):
     with open(os.path.join(ROOT, name), "rb") as handle:
         entries = tomllib.load(handle)
-    if "include" in entries:
-        included = configuration(entries["include"])
+    includes = entries.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        included = configuration(include)
         for key in ("spec", "bench"):
             entries[key] = included.get(key, []) + entries.get(key, [])
     return entries
