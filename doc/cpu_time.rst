@@ -164,6 +164,18 @@ not. ``make typ`` in a fresh clone of a508f19 with an empty HOME, alone on the
 machine after that CI, printed its table after 323 s, of which the rx run
 took 311 s.
 
+CI at a9eed5d, whose rx deck also writes C1 of both slices and whose other
+decks are those of a508f19, ran later the same day on a clean clone with an
+empty HOME: 2370 s and 292.6 core-minutes, with the same figures in every
+row. Summed over the runs (wall time, from each run folder's files): rx 105.1
+minutes, threshold 58.4, powerup 39.4, wake_gates 25.6, wake_complement 19.4,
+power 10.1, powerdown 8.9, wake 8.8, edge 6.2, startup 4.3. The longest run was
+powerup at typ, 671 s, and the rx runs of the decode row took 530 to 547 s.
+The unchanged decks took 24 to 44 % longer than at a508f19 (threshold 58.4
+against 47.2, power 10.1 against 7.0) and rx 46 % longer. The two C1 columns
+add no device and no time point; no run compared the rx deck with and without
+them.
+
 The charge tolerance is the floor under ngspice's truncation-error test of
 each capacitor charge: a charge below it is judged against it rather than
 against itself. At 100 fC the gate, junction and wire charges of the small

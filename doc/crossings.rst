@@ -66,17 +66,13 @@ extraction of the drawn cells, while kauri_st, kauri_ref and the kit cells are
 schematics. The phase generator is the d_cosim model in rx and the gate-level
 netlist in edge, powerdown and powerup.
 
-Figures at 663034b
+Figures at a9eed5d
 ------------------
 
-The runs below were made on a clean clone of commit 663034b (comparator at
-twice the current, longer source mirror units, latch floor sinks, bgood
-through two inverters) with ``make crossings CROSSINGS_JOBS=4``, with other
-simulations sharing the machine. Four runs (powerup and rx at
-ff_cold_high_wcs and at ss_cold_low_bcs) were stopped unfinished so that a
-CI run could have the machine, and were then run again from the same clone,
-one ``signoff sim -j 1`` each, with the options that ``make crossings``
-gives them. Figures are from the core extracted.
+The runs below were made on a clean clone of commit a9eed5d with an empty
+HOME, by ``make crossings`` (three runs side by side), which took 2016 s with
+other simulations sharing the machine for its first quarter hour. Figures are
+from the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -93,22 +89,22 @@ gives them. Figures are from the core extracted.
      - -0.057, 0.888 (met)
      - -0.132, 1.653 (met)
    * - startup: startup_us
-     - none: the operating point failed
+     - 0.629 (met)
      - 0.571 (met)
      - 0.613 (met)
      - 0.698 (met)
    * - threshold, nominal: threshold_pct
-     - none: the operating point failed
-     - +0.281
-     - -0.281
-     - -0.094
+     - +0.094
+     - +0.656
+     - +0.094
+     - +0.469
    * - headroom: tail_margin_mv, tail_current_error_pct
-     - none: the operating point failed
+     - +123.2, -3.9 (met)
      - -26.5, -6.7 (both missed)
      - +211.4, -3.0 (met)
      - -81.4, -69.6 (both missed)
    * - headroom: floor_current_error_pct, floor_gain_error_pct
-     - none
+     - +2.6, -23.3
      - +1.6, -94.2
      - +2.2, -43.6
      - +4.6, -28.4
@@ -127,11 +123,16 @@ gives them. Figures are from the core extracted.
      - 0, 0.708 V (met)
      - 0, 0.408 V (met)
      - 0, 0.390 V (met)
+   * - rx at 4 %, 6 MHz: c1_end_min_v, c1_end_max_v
+     - 0.2568, 0.2615 V (met)
+     - 0.5381, 0.5424 V (met)
+     - 0.2805, 0.2853 V (met)
+     - 0.3432, 0.3484 V (met)
 
 floor_current and floor_gain are judged at ss_cold only; their figures at the
-crossings are printed for reference. At ss_cold_high (ss, 1.32 V, -40 C) every
-bench whose operating point holds kauri_ref failed to find it, while rx,
-which starts from a pd release, decoded with no error.
+crossings are printed for reference. C1 ends inside the specification's 0.25
+to 0.6 V at every crossing; ss_cold_high is the lowest, 7 mV above the window,
+with the slow and cold transistors at the highest supply.
 
 Operating point at ss_cold_high
 -------------------------------

@@ -36,18 +36,18 @@ macro has no clock of its own.
 The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
-of one clean clone of a508f19 with an empty HOME on 8 cores on 2026-12-25.
-It took 29.4 minutes (1761 s) and 215.3 core-minutes, against aims of 30
-minutes and 150 core-minutes; on a 2-core machine 215 core-minutes come to
-about 108 minutes of the 120-minute limit before anything else is added. The
-longest single run was powerup at ff_hot, 468 s (7.8 minutes), against an aim
-of 8. Summed over the runs of each bench, rx took 71.9 core-minutes, the
-threshold bench (each sample searched in one transient) 47.2, powerup 29.4,
-wake_gates 18.7 and wake_complement 15.0. The same decks took 2392 s and
-299.7 core-minutes in CI earlier the same day, from a revision with
-the same threshold deck that is not in the history, with the longest run
-636 s (rx at ss_hot_low): the machine's speed moves the figures by about
-30 %, and the time aims met in the later run were missed in the earlier one.
+of one clean clone of a9eed5d with an empty HOME on 8 cores on 2026-12-25.
+It took 39.5 minutes (2370 s) and 292.6 core-minutes, against aims of 30
+minutes and 150 core-minutes and within the 45-minute limit; on a 2-core
+machine 293 core-minutes come to about 146 minutes, over the 120-minute limit.
+The longest single run was powerup at typ, 671 s (11.2 minutes), against an
+aim of 8. The runs of each bench took, in wall time summed over the bench,
+6305 s for rx, 3506 s for the threshold bench and 2365 s for powerup. The
+same decks, but for the rx deck's two C1 columns, took 1761 s and 215.3
+core-minutes in CI of a508f19 earlier the same day, with the longest run 468 s
+(powerup at ff_hot), and 2392 s and 299.7 core-minutes in CI before that: the
+machine's speed moves the figures by a third or more (the unchanged decks took
+24 to 44 % longer than at a508f19, rx 46 %).
 The page CPU time of the CI run records where the time goes and the settings
 tried. The aim of 150 core-minutes is not met, and it stands in
 `signoff/pending`. core.toml ended in SIGNOFF PASS and kauri.toml in SIGNOFF
@@ -76,6 +76,8 @@ The real-number model is not built.
 | powerup_errors | 0 | 0 at every corner | CI, powerup bench, core extracted, gate-level logic |
 | wake_complement, released low, at an edge and high | 3 us | 1.168 (typ), 1.211 (ss_cold), 1.001 (ff_hot), 1.211 us (ss_hot_low) | CI, wake_complement bench, core extracted |
 | wake_gates, gate-level logic, released at an edge | 3 us | 1.001 (typ), 1.168 (ss_cold), 1.001 (ff_hot), 1.168 us (ss_hot_low) | CI, wake_gates bench, core extracted, gate-level logic |
+| c1_end_low, lowest C1 end voltage after rdy, 4 %, 6 MHz | 0.25 V | 0.3803 (typ), 0.2315 (ss_cold), 0.5726 (ff_hot), 0.5042 V (ss_hot_low), listed | CI, rx bench, core extracted |
+| c1_end_high, highest C1 end voltage after rdy, 4 %, 6 MHz | 0.6 V | 0.3855 (typ), 0.2353 (ss_cold), 0.5794 (ff_hot), 0.5059 V (ss_hot_low) | CI, rx bench, core extracted |
 
 | cell | area | extracted wiring capacitance |
 |---|---|---|
@@ -92,19 +94,24 @@ rdy rises is 0.415 V (typ), 0.254 V (ss_cold), 0.623 V (ff_hot) and 0.543 V
 sigma was brought under its limit by a longer source mirror unit and a
 comparator at twice the current (doc/failures/threshold_sigma.rst); the
 slice's lock-up after a compare beyond the input range is mended by floor
-sinks on the latch (doc/failures/slice_lockup.rst). The crossings and the
+sinks on the latch (doc/failures/slice_lockup.rst). C1 ends below 0.25 V at
+ss_cold, and a charging current on U_T / R, which lifts it there, lifts
+ss_hot_low's inputs past the comparator's range
+(doc/failures/c1_end_ss_cold.rst). The crossings and the
 12 MHz wake are recorded in doc/crossings.rst and doc/wake_12mhz.rst.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
 
-`make layout`, typed in a fresh clone of 889490a with an empty HOME, first
+`make layout`, typed in a fresh clone of 59239c0 with an empty HOME, first
 ran `make build` (the d_cosim model, the gate-level logic, the drawings),
 then printed: `signoff run signoff/core.toml` SIGNOFF PASS (drc, lvs, pex,
 the core bench at four corners and the planted layout fault); `signoff
 extract` wrote the extracted netlists; the core bench at typ on them gave
 errors = 0; the rx bench at typ met decode_typ, decode, stretch_alpha2 and
-stretch_12mhz with 0 bits. It exited with status 0 after 708 s.
+stretch_12mhz with 0 bits and c1_end_low and c1_end_high with 0.3803 and
+0.3855 V. It exited with status 0 after 678 s, with `make typ` running
+beside it.
 The picture of the drawn core is doc/kauri_core.png.
 
 ## Use
@@ -120,15 +127,21 @@ alone: the 64-bit pattern at plus and minus 4 %, 6 MHz, typical. Typed in a
 fresh clone of a508f19 with an empty HOME on an idle 8-core machine on
 2026-12-25, it printed its table, 0 errors in 64 bits, 323 s after it was
 typed (the rx run itself 311 s), against an aim of 5 minutes (in
-`signoff/pending`); in a fresh clone of 889490a on 2026-12-24 it took 471 s.
+`signoff/pending`); in a fresh clone of 59239c0 later that day, with
+`make layout` beside it, it took 469 s (the rx run 448 s).
 `make stretch` runs the two stretch cases (2 % at 6 MHz, 8 % at 12 MHz) at
-typical, or at the corner given by `STRETCH_CORNER`.
+typical, or at the corner given by `STRETCH_CORNER`, through
+`stretch/kauri.toml`, which holds the receiver's benches and the
+specification's rows without the project rows, whose C1 window is set at
+4 %, 6 MHz only. In a fresh clone of 59239c0 it met both stretch rows at typ
+with 0 bits and exited with status 0 after 845 s.
 
 `make layout` draws the slice and the source, runs `signoff run
 signoff/core.toml` (DRC, LVS, extraction and the core bench), extracts, and
 resimulates the core bench and the rx bench at typ on the extracted netlists.
 `make crossings` runs each block's shortest bench at the four crossings of
-the supply and temperature ranges (doc/crossings.rst).
+the supply and temperature ranges (doc/crossings.rst); in a fresh clone of
+a9eed5d it exited with status 0 after 2016 s.
 
 `make wake` prints the time from pd release to the first bit of the unbroken
 run of correct bits, and `make wake12` the same at 12 MHz and ss_cold, a bench
@@ -157,6 +170,7 @@ with numpy, scipy and pytest.
 | synth/ | yosys script and the converter to a kit-cell SPICE netlist |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | pattern generator and the measurements (bits, wake, noise) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the receiver's cells and benches (kauri.benches.toml), the locked limits and the pending list |
+| stretch/, crossings/ | configurations of the stretch cases and of the crossings, outside CI |
 | tests/ | Python tests, logic tests, planted faults |
 | doc/ | the review table and the notes on design failures |
