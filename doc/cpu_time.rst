@@ -175,6 +175,11 @@ The unchanged decks took 24 to 44 % longer than at a508f19 (threshold 58.4
 against 47.2, power 10.1 against 7.0) and rx 46 % longer. The two C1 columns
 add no device and no time point; no run compared the rx deck with and without
 them.
+CI at 3603a67, with the same decks and the receiver's cells and benches moved
+to an included file, ran after it on a clean clone beside the shared lock:
+2208 s and 276.4 core-minutes, the same figures in every row, rx 95.3
+minutes, threshold 59.8, powerup 35.9, and the longest run powerup at typ,
+576 s.
 
 The charge tolerance is the floor under ngspice's truncation-error test of
 each capacitor charge: a charge below it is judged against it rather than

@@ -36,18 +36,19 @@ macro has no clock of its own.
 The slice and the source are drawn (layout/kauri_core.py) and every bench of
 `signoff/kauri.toml` simulates them extracted (capacitance only); kauri_st,
 kauri_ref and the phase generator stay schematic. "CI" is the whole `.ci/run`
-of one clean clone of a9eed5d with an empty HOME on 8 cores on 2026-12-25.
-It took 39.5 minutes (2370 s) and 292.6 core-minutes, against aims of 30
-minutes and 150 core-minutes and within the 45-minute limit; on a 2-core
-machine 293 core-minutes come to about 146 minutes, over the 120-minute limit.
-The longest single run was powerup at typ, 671 s (11.2 minutes), against an
-aim of 8. The runs of each bench took, in wall time summed over the bench,
-6305 s for rx, 3506 s for the threshold bench and 2365 s for powerup. The
-same decks, but for the rx deck's two C1 columns, took 1761 s and 215.3
-core-minutes in CI of a508f19 earlier the same day, with the longest run 468 s
-(powerup at ff_hot), and 2392 s and 299.7 core-minutes in CI before that: the
+of one clean clone of 3603a67 with an empty HOME on 8 cores on 2026-12-25,
+beside the shared lock, which it compared. It took 36.8 minutes (2208 s) and
+276.4 core-minutes, against aims of 30 minutes and 150 core-minutes and within
+the 45-minute limit; on a 2-core machine 276 core-minutes come to about 138
+minutes, over the 120-minute limit. The longest single run was powerup at
+typ, 576 s (9.6 minutes), against an aim of 8. The runs of each bench took, in
+wall time summed over the bench, 5716 s for rx, 3590 s for the threshold bench
+and 2151 s for powerup. CI of a9eed5d, with the same decks, took 2370 s and
+292.6 core-minutes with the same figures; the same decks, but for the rx
+deck's two C1 columns, took 1761 s and 215.3 core-minutes in CI of a508f19
+earlier the same day, with the longest run 468 s (powerup at ff_hot): the
 machine's speed moves the figures by a third or more (the unchanged decks took
-24 to 44 % longer than at a508f19, rx 46 %).
+24 to 44 % longer at a9eed5d than at a508f19, rx 46 %).
 The page CPU time of the CI run records where the time goes and the settings
 tried. The aim of 150 core-minutes is not met, and it stands in
 `signoff/pending`. core.toml ended in SIGNOFF PASS and kauri.toml in SIGNOFF
